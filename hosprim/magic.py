@@ -125,7 +125,7 @@ def run_magic(kit_root, script_path, workdir, log_path):
     exe = shutil.which("magic")
     if exe is None:
         raise MagicError("magic is not on PATH")
-    command = [exe, "-dnull", "-noconsole", "-rcfile", str(magicrc(kit_root)), str(script_path)]
+    command = [exe, "-dnull", "-noconsole", "-rcfile", str(magicrc(kit_root)), str(Path(script_path).resolve())]
     with open(log_path, "w") as log:
         result = subprocess.run(command, cwd=workdir, stdout=log, stderr=subprocess.STDOUT,
                                 stdin=subprocess.DEVNULL, timeout=600)

@@ -151,7 +151,9 @@ class PairGeometry:
             centre = gx0 + l / 2
             half = self.gate_contact / 2
             self.box("poly", gx0, endcap, gx0 + l, head_far)
-            self.box("poly", centre - self.head / 2, gate_edge, centre + self.head / 2, head_far)
+            if self.head > l:
+                head_near = gate_edge + sign * rule("poly_to_diff")
+                self.box("poly", centre - self.head / 2, head_near, centre + self.head / 2, head_far)
             self.box("pc", centre - half, pc_near, centre + half, pc_far)
             li_x0 = centre - half - rule("li_enclose_licon_end")
             li_x1 = centre + half + rule("li_enclose_licon_end")

@@ -1,0 +1,34 @@
+# hosprim build and tests
+
+PYTHON ?= python3
+HOSPRIM = PYTHONPATH=$(CURDIR) $(PYTHON) -m hosprim
+CHECK ?=
+SOURCES = $(wildcard hosprim/*.py hosprim/templates/*)
+
+.PHONY: all layouts check-rings signoff test clean
+
+all: layouts
+
+layouts: build/zc_pair/zc_pair.gds build/zc_pair_gr/zc_pair_gr.gds
+
+# comparator input pair, 16 um per device
+build/zc_pair/zc_pair.gds: $(SOURCES)
+	$(HOSPRIM) pair --dev nfet_01v8 --w 4 --l 2 --nf 4 --pattern ABBA/BAAB --dummies 1 -o build/zc_pair $(CHECK)
+
+build/zc_pair_gr/zc_pair_gr.gds: build/zc_pair/zc_pair.gds
+	$(HOSPRIM) ring --around build/zc_pair --kind ptap -o build/zc_pair_gr $(CHECK)
+
+check-rings: layouts
+	$(HOSPRIM) check-rings blocks/zc_pair_gr.toml build/zc_pair_gr/zc_pair_gr.gds
+
+signoff: layouts
+	signoff run signoff/pulsedrv.toml
+
+test: layouts check-rings
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/pulsedrv.toml
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

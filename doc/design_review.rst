@@ -1,0 +1,181 @@
+Design review
+=============
+
+The driver ``pulsedrv`` sustains the 32 kHz resonator by closing MP1 or MN1 for about
+200 ns at each peak of OSC_DRV, with the pulses timed from the zero crossings of OSC_IN
+(Section III of "Design of Ultra-Low Power Pulse-Driven MEMS Oscillator"). Before any of
+the driver was drawn, its design was checked against the specification, and twelve faults
+were found. Each was fixed in the design or accepted with a written reason. This page keeps
+them, with the run that must hold each one.
+
+So far only the comparator input pair ``zc_pair`` (``hosprim pair``) and its ringed copy
+``zc_pair_gr`` (``hosprim ring``) are built, with DRC, LVS and extraction by ``signoff run``.
+A finding whose run does not exist yet names its row in ``signoff/pending`` as
+``pending: <key>``. When you build a part, keep its rule from the tables below, and remove
+its pending row only when the run that replaces it passes in ``signoff run``.
+
+Findings on the design
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 8 37 22
+
+   * - #
+     - Finding
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - Stages that slew at nanoampere currents put several microseconds into the chain
+       from OSC_IN to the switch gates. Their spread over corners alone is larger than
+       the pulse centre budget of 3% of T (0.91 us).
+     - blocker
+     - Every stage that slews is burst biased, so the chain stays under 1.5 us at ss_27
+       with a spread of 0.45 us or less. A chain-delay bench runs at all six corners
+       before the timer is laid out. If three recorded attempts cannot meet the budget,
+       the DLL is brought forward as a design change.
+     - pending: ``project:bench:chain``, ``pulsedrv:spec:pulse_centre``,
+       ``pulsedrv:spec:pulse_centre_mc``
+   * - 2
+     - The mismatch of the timer's current ratio k was missing from the centre budget.
+       A small 1:4 mirror gives a sigma of 9% on k, which is over 2% of T at one sigma.
+     - major
+     - sigma(k)/k must be 1.3% or less, which takes about 300 um2 of gate per mirror unit.
+       The other way is one current source and a ratio of MIM capacitors. The auto-zero
+       switch has a half-size dummy, and its remaining charge is budgeted at 0.05 us.
+     - pending: ``project:bench:timer_mc``, ``pulsedrv:spec:pulse_centre_mc``
+   * - 3
+     - Node initial conditions cannot hold the resonator's motional charge, because the
+       operating point shorts Lx and opens Cx. An osc run set up that way starts with a
+       static offset instead of an oscillation.
+     - major
+     - The motional charge (0.97 pC) is set by a source in series with Cx that steps to
+       zero at t = 0, with .ic on OSC_IN, OSC_DRV and the low-pass node. A run with PD
+       high must show the start swing within 1% in its first cycle and a decay of
+       100(1 - exp(-39 pi/Q)) within 0.1 points.
+     - pending: ``project:bench:osc_start_check``
+   * - 4
+     - A start below the steady swing makes a healthy driver grow during the record, so
+       decay_pct reads negative, and the large early pulses shift the measured peaks.
+     - blocker
+     - Every osc run starts at the full-settling swing of equation (4) for the nominal
+       design (0.786 V peak-to-peak at VSUP 0.8 V), the same at every corner, sample and
+       fault. decay_pct is listed in as_printed because it can be negative.
+     - pending: ``pulsedrv:spec:decay``, ``project:bench:osc_start_check``
+   * - 5
+     - decay_pct measures how the swing relaxes toward the design's own steady state, so
+       a design sustained well above 0.2 V peak can still fail it.
+     - minor
+     - No change. With the switches at full settling, every corner settles within 0.4%
+       of the start swing, so a healthy design reads near zero.
+     - pending: ``pulsedrv:spec:decay``
+   * - 6
+     - Making MN1 and MP1 twenty times narrower still leaves about 0.38 V peak, so the
+       amplitude row cannot catch it, and decay catches it only at ss_27.
+     - blocker
+     - The switches stay sized for full settling. The rsw row holds each switch, driven
+       through its level shifter, at 40 kOhm or less at every corner, and switch_narrow
+       is aimed at it. switch_narrow_decay is kept, and a miss is listed with its
+       measured effect.
+     - pending: ``pulsedrv:spec:rsw``, ``project:fault:switch_narrow``,
+       ``project:fault:switch_narrow_decay``
+   * - 7
+     - A comparator input device made 30% narrower moves the pulses by only 1.0 to 1.3%
+       of T, which is inside the 3% centre row.
+     - major
+     - offset_bound (mean plus and minus three sigma within 9 mV) catches it.
+       pair_shrink_centre is kept with its expected miss listed, and the osc bench prints
+       the skew between top and bottom pulses as a diagnostic.
+     - pending: ``pulsedrv:spec:offset_bound``, ``project:fault:pair_shrink_offset``,
+       ``project:fault:pair_shrink_centre``
+   * - 8
+     - After a long power-down, and at power-on, OSC_IN lies below the comparator offset,
+       so no CLK edge comes and no pulse is fired.
+     - major
+     - A Pierce-style start-up amplifier with a negative resistance well above Rx is part
+       of the driver. Free-running kicks were rejected, because one 0.4 V step on
+       OSC_DRV rings OSC_IN by only about 4 mV. The startup row asks for 0.2 V peak
+       within 500 cycles from rest.
+     - pending: ``pulsedrv:spec:startup``
+   * - 9
+     - Stacking cannot hold the power-down leakage under 2 nA. One minimum-length pfet
+       already leaks more than the row at ff_85, and off devices in the 1.8 V domain see
+       1.8 V rather than 0.9 V.
+     - major
+     - Every pfet that can be off in power-down has L of 0.5 um or more. Leakage per
+       micron is measured at 1.8 V, and a hand sum is kept beside leak_na.
+     - pending: ``pulsedrv:spec:leakage``
+   * - 10
+     - Plain inverters and Schmitt triggers on microsecond edges conduct crowbar current.
+       One Schmitt trigger alone takes about 0.24 uW, far over the 50 nW row.
+     - major
+     - Every gate whose input edge is slower than about 50 ns is current limited from the
+       reference, with positive feedback only as an addition. Stages are tapered up to
+       the one-shot and CLKOUT.
+     - pending: ``pulsedrv:spec:power``, ``project:bench:chain``
+   * - 11
+     - If ``--w`` were the total width, the example pair would have a quarter of the
+       intended gate area and twice the offset (3.88 mV instead of 1.94 mV sigma).
+     - major
+     - ``--w`` is the finger width. The load devices have at least 28 um2 each, and the
+       systematic offset is held to 1 mV or less.
+     - ``hosprim pair`` today. ``hosprim pair --dev nfet_01v8 --w 4 --l 2 --nf 4
+       --pattern ABBA/BAAB`` draws 16 um per device, and the LVS of ``zc_pair`` in
+       ``signoff run`` matches four fingers of w = 4 um on each device. The offset
+       itself: pending: ``pulsedrv:spec:offset_sigma``, ``pulsedrv:spec:offset_bound``
+   * - 12
+     - The CI time had no margin and counted the fault runs wrongly. On two cores the
+       runs took 50 to 55 of the 60 minutes.
+     - major
+     - The runs were counted again with the new rows. One osc run is timed on the
+       extracted netlist before the driver layout is finished. The top cell may use
+       parasitics "c" only if every figure stays within 1% of the "rc" run, with the
+       reason written down.
+     - pending: ``project:ci_timing``
+
+Cases found later
+-----------------
+
+Three more cases were raised against the design in issue 5. Each holds for the design as
+it stands. The parts they concern are not built, so each is kept as a pending row, and the
+rule below goes into the description of the part. The runs behind the figures are given
+in "Runs for the review cases".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 14 22 31
+
+   * - #
+     - Case
+     - Verdict
+     - Held by
+     - Rule the part must keep
+   * - 1
+     - At a small swing, each pulse couples through Cp onto OSC_IN (52 mV for a 0.4 V
+       step) and flips the comparator at once. The loop then runs far above 32 kHz on
+       its own feedthrough, the pulse count turns the start-up amplifier off, and the
+       resonator never starts. The threshold is 46 mV peak on OSC_IN at VSUP 0.8 V.
+     - not built yet
+     - pending: ``project:review:startup_feedthrough``
+     - MP1 and MN1 stay off while the start-up amplifier runs. The hand-over is made on
+       the OSC_IN amplitude, well above the feedthrough threshold (for example 100 mV
+       peak), and not on a pulse count.
+   * - 2
+     - With PD tied low there is no falling edge of PD, and the start-up state can power
+       up as finished. An oscillation lost while PD is low is not restarted either, so
+       CLKOUT stays dead until PD is toggled.
+     - not built yet
+     - pending: ``project:review:restart``
+     - The start-up state is reset at power-on as well as by PD, and the amplifier is
+       enabled again whenever CLK edges stop. The startup bench gains a run with VDD
+       ramping while PD is low and a run in which the oscillation is lost.
+   * - 3
+     - The comparator's low-pass reference settles with a 10 ms time constant, and the
+       43-cycle osc record sees only 12% of its drift. An error of tens of millivolts
+       from leakage or from uneven conduction of the pseudo-resistor stays unseen.
+     - not built yet
+     - pending: ``project:review:lowpass_drift``
+     - Every osc record, at each corner and sample, starts from the low-pass node's
+       periodic steady value, found by shooting on its drift per cycle while the
+       oscillation runs.

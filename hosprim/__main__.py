@@ -1,0 +1,5 @@
+# python -m hosprim
+
+from .cli import main
+
+main()

@@ -1,0 +1,187 @@
+# hosprim command
+
+import os
+import shutil
+import sys
+import tempfile
+from contextlib import contextmanager
+from pathlib import Path
+
+import click
+
+from . import cellfile, check
+from .kit import KitError, find_device, find_kit
+from .magic import MagicError, run_magic, tcl_script
+from .netlist import pair_fingers, render
+from .pair import PairGeometry, PatternError, parse_pattern
+from .ring import place_ports, ring_cell
+from .rules import GRID
+
+
+def fail(message):
+    click.echo(f"error: {message}", err=True)
+    sys.exit(2)
+
+
+def on_grid(value):
+    return abs(value / GRID - round(value / GRID)) < 1e-6
+
+
+@contextmanager
+def staged_output(out):
+    # Draw into a sibling folder and swap it in only when drawing succeeded, so that bad
+    # input or a failed Magic run leaves an earlier output exactly as it was.
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    stage = Path(tempfile.mkdtemp(prefix=f".{out.name}.", dir=out.parent))
+    try:
+        yield stage
+    except BaseException:
+        shutil.rmtree(stage, ignore_errors=True)
+        raise
+    old = None
+    if out.exists():
+        old = out.parent / f".{out.name}.old"
+        shutil.rmtree(old, ignore_errors=True)
+        out.rename(old)
+    stage.rename(out)
+    if old is not None:
+        shutil.rmtree(old, ignore_errors=True)
+
+
+def draw(cell, stage, kit_root, search_paths=()):
+    script = stage / f"{cell.name}.tcl"
+    script.write_text(tcl_script(cell, f"{cell.name}.gds", search_paths))
+    click.echo(f"magic: painting {len(cell.shapes)} boxes and {len(cell.labels)} port labels")
+    run_magic(kit_root, script, stage, stage / "magic.log")
+    if not (stage / f"{cell.name}.gds").is_file():
+        raise MagicError(f"magic wrote no {cell.name}.gds; see {stage / 'magic.log'}")
+    click.echo(f"magic: wrote {cell.name}.mag and {cell.name}.gds")
+
+
+def signoff_cell(out, cells, run_signoff):
+    config = check.write_config(out, cells)
+    if not run_signoff:
+        click.echo(f"signoff: skipped; run 'signoff run {config.relative_to(out)} --only drc,lvs,pex' in {out}")
+        return
+    passed, last = check.run(out, config, echo=click.echo)
+    click.echo(last)
+    if not passed:
+        sys.exit(1)
+
+
+@click.group()
+def main():
+    """Matched layout primitives for the SKY130 1.8 V devices."""
+
+
+@main.command()
+@click.option("--dev", "device_name", required=True, help="nfet_01v8 or pfet_01v8")
+@click.option("--w", "width", type=float, required=True, help="finger width in um")
+@click.option("--l", "length", type=float, required=True, help="gate length in um")
+@click.option("--nf", type=int, required=True, help="fingers of each device")
+@click.option("--pattern", required=True, help="rows of A and B fingers separated by '/', e.g. ABBA/BAAB")
+@click.option("--dummies", type=int, default=1, show_default=True, help="dummy fingers at each row end")
+@click.option("--kit", default=None, help="kit under $PDK_ROOT (default $PDK or sky130A)")
+@click.option("-o", "--out", required=True, type=click.Path(file_okay=False), help="output folder; its name is the cell name")
+@click.option("--no-signoff", is_flag=True, help="draw only, without the signoff DRC, LVS and extraction")
+def pair(device_name, width, length, nf, pattern, dummies, kit, out, no_signoff):
+    """Draw a common-centroid matched pair."""
+    try:
+        device = find_device(device_name)
+        kit_root = find_kit(kit)
+    except KitError as error:
+        fail(str(error))
+    if width < device.min_w:
+        fail(f"--w {width} is under the kit's minimum width of {device.min_w} um for {device.name}")
+    if length < device.min_l:
+        fail(f"--l {length} is under the kit's minimum length of {device.min_l} um for {device.name}")
+    if not (on_grid(width) and on_grid(length)):
+        fail(f"--w and --l must lie on the {GRID} um grid")
+    if nf < 1:
+        fail(f"--nf must be 1 or more, not {nf}")
+    if dummies < 0:
+        fail(f"--dummies must be 0 or more, not {dummies}")
+    try:
+        rows = parse_pattern(pattern, nf)
+    except PatternError as error:
+        fail(str(error))
+
+    out = Path(out)
+    name = out.name
+    click.echo(f"pair {name}: {device.name} w={width} l={length}, {nf} fingers each, "
+               f"{len(rows)} rows {pattern}, {dummies} dummies at each row end")
+    cell = PairGeometry(device, width, length, rows, dummies, name).build()
+    try:
+        with staged_output(out) as stage:
+            draw(cell, stage, kit_root)
+            schematic = render("pair.spice.j2", name=name, device=device, pattern=pattern,
+                               dummies=dummies, fingers=pair_fingers(rows, dummies), w=width, l=length)
+            (stage / f"{name}.spice").write_text(schematic)
+            cellfile.write(stage, cell, dict(name=device.name, polarity=device.polarity),
+                           device.body_kind, f"{name}.spice")
+    except MagicError as error:
+        fail(str(error))
+    click.echo(f"pair {name}: wrote {out}")
+    signoff_cell(out, [(name, f"{name}.gds", f"{name}.spice")], not no_signoff)
+
+
+@main.command()
+@click.option("--around", required=True, type=click.Path(), help="folder of the cell to enclose")
+@click.option("--kind", type=click.Choice(["ptap", "ntap"]), required=True)
+@click.option("--net", default=None, help="ring net; defaults to the inner cell's body port when the kinds agree")
+@click.option("--kit", default=None, help="kit under $PDK_ROOT (default $PDK or sky130A)")
+@click.option("-o", "--out", required=True, type=click.Path(file_okay=False), help="output folder; its name is the cell name")
+@click.option("--no-signoff", is_flag=True, help="draw only, without the signoff DRC, LVS and extraction")
+def ring(around, kind, net, kit, out, no_signoff):
+    """Draw a closed, contacted guard ring around an existing cell."""
+    try:
+        kit_root = find_kit(kit)
+        inner = cellfile.read(around)
+    except (KitError, cellfile.CellFileError) as error:
+        fail(str(error))
+    around = Path(around)
+    out = Path(out)
+    name = out.name
+    if name == inner["cell"]:
+        fail(f"the ringed cell needs a name of its own, not {name}")
+    body_port = inner["ports"][-1]
+    if net is None:
+        if kind != inner["body"]:
+            fail(f"a {kind} ring around a cell with a {inner['body']} body needs --net, "
+                 "because it does not share the body net")
+        net = body_port
+    if kind == inner["body"] and net != body_port:
+        fail(f"a {kind} ring around {inner['cell']} is shorted to its body {body_port} "
+             f"through the {'substrate' if kind == 'ptap' else 'n-well'}; use --net {body_port}")
+
+    click.echo(f"ring {name}: {kind} guard ring on {net} around {inner['cell']}")
+    cell, ring_metal = ring_cell(name, inner, kind)
+    ports = place_ports(cell, inner, ring_metal, net)
+    inner_rel = os.path.relpath(around.resolve(), out.resolve().parent)
+    try:
+        with staged_output(out) as stage:
+            draw(cell, stage, kit_root, search_paths=[Path("..") / inner_rel])
+            schematic = render("ring.spice.j2", name=name, inner=inner["cell"], kind=kind, ring_net=net,
+                               ports=ports, inner_ports=inner["ports"])
+            (stage / f"{name}.spice").write_text(schematic)
+            cellfile.write(stage, cell, inner["device"], inner["body"], f"{name}.spice",
+                           subcells=[Path("..") / inner_rel])
+    except MagicError as error:
+        fail(str(error))
+    click.echo(f"ring {name}: wrote {out}")
+    inner_dir = Path("..") / inner_rel
+    cells = [(inner["cell"], f"{inner_dir}/{inner['cell']}.gds", f"{inner_dir}/{inner['schematic']}"),
+             (name, f"{name}.gds", f"{name}.spice")]
+    signoff_cell(out, cells, not no_signoff)
+
+
+def _register_ring_check():
+    try:
+        from .ringcheck import check_rings_command
+    except ImportError:
+        return
+    main.add_command(check_rings_command)
+
+
+_register_ring_check()
