@@ -5,7 +5,7 @@ HOSPRIM = PYTHONPATH=$(CURDIR) $(PYTHON) -m hosprim
 CHECK ?=
 SOURCES = $(wildcard hosprim/*.py hosprim/templates/*)
 
-.PHONY: all layouts check-rings signoff test clean
+.PHONY: all layouts check-rings check-symmetry signoff test clean
 
 all: layouts
 
@@ -21,10 +21,15 @@ build/zc_pair_gr/zc_pair_gr.gds: build/zc_pair/zc_pair.gds
 check-rings: layouts
 	$(HOSPRIM) check-rings blocks/zc_pair_gr.toml build/zc_pair_gr/zc_pair_gr.gds
 
+# wiring capacitance of A against B, from signoff's extraction
+check-symmetry: layouts
+	signoff extract signoff/pulsedrv.toml zc_pair
+	$(HOSPRIM) symmetry build/extracted/zc_pair.spice
+
 signoff: layouts
 	signoff run signoff/pulsedrv.toml
 
-test: layouts check-rings
+test: layouts check-rings check-symmetry
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/pulsedrv.toml
 	@echo "signoff/pending:"

@@ -9,13 +9,15 @@ from pathlib import Path
 
 import click
 
-from . import cellfile, check
+from . import cellfile, check, symmetry
 from .kit import KitError, find_device, find_kit
 from .magic import MagicError, run_magic, tcl_script
 from .netlist import pair_fingers, render
 from .pair import PairGeometry, PatternError, parse_pattern
 from .ring import place_ports, ring_cell
+from .ringcheck import check_rings_command
 from .rules import GRID
+from .symmetry import symmetry_command
 
 
 def fail(message):
@@ -124,6 +126,20 @@ def pair(device_name, width, length, nf, pattern, dummies, kit, out, no_signoff)
         fail(str(error))
     click.echo(f"pair {name}: wrote {out}")
     signoff_cell(out, [(name, f"{name}.gds", f"{name}.spice")], not no_signoff)
+    if not no_signoff:
+        report_symmetry(out / "build" / "signoff" / name / "netlists" / f"{name}.spice")
+
+
+def report_symmetry(netlist):
+    try:
+        results = symmetry.compare(symmetry.net_capacitance(netlist))
+    except symmetry.SymmetryError as error:
+        fail(str(error))
+    for result in results:
+        word = "equal within" if result["passed"] else "NOT equal within"
+        click.echo(f"wiring: {result['first']} {result['first_ff']:.2f} fF, {result['second']} "
+                   f"{result['second_ff']:.2f} fF, {word} {100 * symmetry.TOLERANCE:.0f}% "
+                   f"({100 * result['mismatch']:.2f}%)")
 
 
 @main.command()
@@ -176,12 +192,5 @@ def ring(around, kind, net, kit, out, no_signoff):
     signoff_cell(out, cells, not no_signoff)
 
 
-def _register_ring_check():
-    try:
-        from .ringcheck import check_rings_command
-    except ImportError:
-        return
-    main.add_command(check_rings_command)
-
-
-_register_ring_check()
+main.add_command(check_rings_command)
+main.add_command(symmetry_command)

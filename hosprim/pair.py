@@ -199,10 +199,10 @@ class PairGeometry:
     def draw_taps_and_trunks(self):
         contact = rule("licon_size")
         all_rails = [y for ys in self.buses.values() for y in ys]
-        top_bus = max(all_rails) + BUS_PITCH
-        bottom = min(all_rails) - METAL_WIDTH / 2
-        tap_y0 = snap(bottom - 0.2)
-        tap_y1 = snap(top_bus + 0.3)
+        # body buses above and below the array, so that both outer rails see the same neighbour
+        body_buses = [min(all_rails) - BUS_PITCH, max(all_rails) + BUS_PITCH]
+        tap_y0 = snap(body_buses[0] - 0.3)
+        tap_y1 = snap(body_buses[1] + 0.3)
         tap_end = rule("tap_enclose_licon_end")
 
         # tap columns, contacted along their length, joined by a met2 bus at the top
@@ -215,11 +215,13 @@ class PairGeometry:
             self.box("locali", cx - contact / 2, tap_y0 + tap_end - 0.08, cx + contact / 2, tap_y1 - tap_end + 0.08)
             self.box("viali", cx - contact / 2, tap_y0 + tap_end, cx + contact / 2, tap_y1 - tap_end)
             self.box("metal1", cx - METAL_WIDTH / 2, tap_y0 + tap_end - 0.06, cx + METAL_WIDTH / 2, tap_y1 - tap_end + 0.06)
-            self.via(cx, top_bus)
+            for y in body_buses:
+                self.via(cx, y)
         reach = VIA_DRAWN / 2 + VIA_METAL_END
-        self.box("metal2", centres[0] - reach, top_bus - METAL_WIDTH / 2,
-                 centres[1] + reach, top_bus + METAL_WIDTH / 2)
-        tap_label = self.cell.shapes[-1]
+        for y in body_buses:
+            body_bus = self.box("metal2", centres[0] - reach, y - METAL_WIDTH / 2,
+                                centres[1] + reach, y + METAL_WIDTH / 2)
+        tap_label = body_bus
 
         if not self.nmos:
             enclose = rule("nwell_enclose_ntap")

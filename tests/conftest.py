@@ -1,0 +1,28 @@
+# Shared test set-up
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def run_hosprim(*args, cwd=None):
+    env = dict(os.environ, PYTHONPATH=str(ROOT))
+    return subprocess.run([sys.executable, "-m", "hosprim", *args], cwd=cwd, env=env,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=900)
+
+
+@pytest.fixture
+def hosprim():
+    return run_hosprim
+
+
+def need_tools(*names):
+    missing = [name for name in names if shutil.which(name) is None]
+    if missing:
+        pytest.fail(f"missing tools: {', '.join(missing)}")

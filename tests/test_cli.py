@@ -1,0 +1,136 @@
+# Command line: bad input and the full pair and ring runs
+
+import hashlib
+import re
+from pathlib import Path
+
+import pytest
+
+from conftest import need_tools
+
+PAIR = ["pair", "--dev", "nfet_01v8", "--w", "4", "--l", "2", "--nf", "4", "--pattern", "ABBA/BAAB", "--dummies", "1"]
+
+
+def snapshot(folder):
+    return {str(p.relative_to(folder)): hashlib.sha256(p.read_bytes()).hexdigest()
+            for p in sorted(Path(folder).rglob("*")) if p.is_file()}
+
+
+@pytest.fixture
+def earlier(tmp_path):
+    out = tmp_path / "build" / "zc_pair"
+    out.mkdir(parents=True)
+    (out / "zc_pair.gds").write_bytes(b"earlier layout")
+    (out / "notes.txt").write_text("kept\n")
+    return out
+
+
+def replace(args, option, value):
+    args = list(args)
+    args[args.index(option) + 1] = value
+    return args
+
+
+BAD_PAIR = [
+    ("unknown device", replace(PAIR, "--dev", "nfet_05v0"), "unknown device 'nfet_05v0'"),
+    ("kit not installed", PAIR + ["--kit", "nokit"], "kit 'nokit' is not installed"),
+    ("width under minimum", replace(PAIR, "--w", "0.41"), "under the kit's minimum width of 0.42"),
+    ("length under minimum", replace(PAIR, "--l", "0.14"), "under the kit's minimum length of 0.15"),
+    ("pattern counts", replace(PAIR, "--nf", "3"), "needs 3 of each"),
+    ("pattern letter", replace(PAIR, "--pattern", "ABCA/BAAB"), "letter 'C'"),
+    ("negative dummies", replace(PAIR, "--dummies", "-1"), "--dummies must be 0 or more"),
+    ("off grid", replace(PAIR, "--w", "4.001"), "grid"),
+    ("unshareable row", replace(replace(PAIR, "--pattern", "ABAB/BABA"), "--nf", "4"), "A/B boundary"),
+]
+
+
+@pytest.mark.parametrize("case,args,message", BAD_PAIR, ids=[case[0] for case in BAD_PAIR])
+def test_bad_pair_input_is_refused_and_keeps_the_output(hosprim, earlier, case, args, message):
+    before = snapshot(earlier)
+    result = hosprim(*args, "-o", str(earlier))
+    print(result.stdout)
+    assert result.returncode != 0
+    assert message in result.stdout
+    assert snapshot(earlier) == before
+    assert [p.name for p in earlier.parent.iterdir()] == ["zc_pair"]
+
+
+def test_ring_around_a_folder_without_a_cell(hosprim, tmp_path):
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    out = tmp_path / "ringed"
+    out.mkdir()
+    (out / "keep.txt").write_text("kept\n")
+    before = snapshot(out)
+    result = hosprim("ring", "--around", str(empty), "--kind", "ptap", "-o", str(out))
+    print(result.stdout)
+    assert result.returncode != 0
+    assert "holds no cell drawn by hosprim" in result.stdout
+    assert snapshot(out) == before
+
+
+def test_ring_around_a_missing_folder(hosprim, tmp_path):
+    result = hosprim("ring", "--around", str(tmp_path / "none"), "--kind", "ptap", "-o", str(tmp_path / "r"))
+    assert result.returncode != 0
+    assert "is not a folder" in result.stdout
+    assert not (tmp_path / "r").exists()
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    need_tools("magic", "signoff", "netgen", "klayout")
+    from conftest import run_hosprim
+    root = tmp_path_factory.mktemp("built")
+    pair = run_hosprim(*PAIR, "-o", "build/zc_pair", cwd=root)
+    print(pair.stdout)
+    ring = run_hosprim("ring", "--around", "build/zc_pair", "--kind", "ptap", "-o", "build/zc_pair_gr", cwd=root)
+    print(ring.stdout)
+    return root, pair, ring
+
+
+def test_pair_command_as_typed_passes_its_checks(built):
+    root, pair, _ = built
+    assert pair.returncode == 0, pair.stdout
+    lines = pair.stdout.strip().splitlines()
+    assert any(line.startswith("SIGNOFF PARTIAL zc_pair") and "3 passed" in line for line in lines)
+    out = root / "build" / "zc_pair"
+    for name in ("zc_pair.gds", "zc_pair.mag", "zc_pair.spice", "zc_pair.tcl", "cell.json"):
+        assert (out / name).is_file(), name
+    shares = re.findall(r"wiring: (\w+) ([0-9.]+) fF, (\w+) ([0-9.]+) fF, equal within", pair.stdout)
+    assert [(a, b) for a, _, b, _ in shares] == [("GA", "GB"), ("DA", "DB")]
+
+
+def test_ring_command_as_typed_passes_its_checks(built):
+    root, _, ring = built
+    assert ring.returncode == 0, ring.stdout
+    assert "SIGNOFF PARTIAL zc_pair_gr" in ring.stdout
+    text = (root / "build" / "zc_pair_gr" / "zc_pair_gr.spice").read_text()
+    assert "X1 DA DB GA GB S B zc_pair" in text
+
+
+def test_ring_check_passes_on_the_built_ring(built, hosprim):
+    root, _, _ = built
+    definition = Path(__file__).resolve().parent.parent / "blocks" / "zc_pair_gr.toml"
+    result = hosprim("check-rings", str(definition), str(root / "build" / "zc_pair_gr" / "zc_pair_gr.gds"))
+    print(result.stdout)
+    assert result.returncode == 0
+    assert "PASS pair" in result.stdout
+
+
+def test_rebuilding_replaces_the_output(built, hosprim):
+    root, _, _ = built
+    out = root / "build" / "zc_pair"
+    (out / "stale.txt").write_text("from an earlier run\n")
+    result = hosprim(*PAIR, "-o", str(out), "--no-signoff")
+    assert result.returncode == 0, result.stdout
+    assert not (out / "stale.txt").exists()
+    assert (out / "zc_pair.gds").is_file()
+
+
+def test_ring_kind_other_than_the_body_needs_a_net(built, hosprim):
+    root, _, _ = built
+    result = hosprim("ring", "--around", str(root / "build" / "zc_pair"), "--kind", "ntap",
+                     "-o", str(root / "build" / "zc_pair_nr"))
+    assert result.returncode != 0
+    assert "needs --net" in result.stdout
+    assert not (root / "build" / "zc_pair_nr").exists()
