@@ -1,0 +1,135 @@
+# hosprim
+
+hosprim draws matched layout primitives for the SKY130 1.8 V devices `nfet_01v8` and
+`pfet_01v8`. Each primitive computes its geometry in Python from a table of SKY130 layout
+rules (`hosprim/rules.py`), fills a Jinja2 SPICE template for its schematic, writes a Magic
+Tcl script that paints the cell, and runs Magic to write the `.mag` and GDS. The devices are
+painted by hosprim rather than by the kit's device generators, because a common-centroid
+pattern shares diffusion between its devices. The cell is then judged by `signoff`.
+
+The library is proven on `pulsedrv`, the pulsed sustaining driver of a 32 kHz MEMS
+timekeeping resonator, after "Design of Ultra-Low Power Pulse-Driven MEMS Oscillator"
+(Section III). Its specification is `signoff/pulsedrv.limits.toml`, a locked copy that is
+never edited. So far the comparator's input pair and its guard ring are built. Everything
+else of the driver is listed in `signoff/pending`.
+
+## Running it
+
+You need the machine's EDA tools (Magic, Netgen, ngspice, KLayout), the sky130A kit under
+`$PDK_ROOT`, and the `signoff` command. To set up and build every layout and netlist into
+`build/`:
+
+```sh
+python3 -m pip install -e . && make
+```
+
+To set up and run the tests, the ring and symmetry checks and the project's sign-off:
+
+```sh
+python3 -m pip install -e ".[test]" && make test
+```
+
+`make test` runs pytest, the ring check, the symmetry check and
+`signoff run signoff/pulsedrv.toml`, and then prints `signoff/pending`. CI runs the same
+through `.ci/run`.
+
+## Sign-off
+
+`signoff` is a tool that the project needs and does not contain. It runs the kit's DRC,
+netgen LVS and Magic extraction on every listed cell, simulates the specification's rows
+and plants the faults of `signoff/pulsedrv.toml` in a copy of the project. Only a run
+whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
+that failed stands in `signoff/pending` with its reason, which is the state of the
+project today.
+
+## Commands
+
+| command | does |
+|---|---|
+| `hosprim pair` | draws two matched devices in rows of fingers following a pattern, with dummies at every row end and body taps, and checks the cell with signoff |
+| `hosprim ring` | draws a closed, contacted ptap or ntap guard ring around an existing cell, as a new cell that holds it |
+| `hosprim check-rings DEFINITION GDS` | fails unless every instance that the block definition marks is enclosed by a closed, contacted ring of its kind |
+| `hosprim symmetry NETLIST` | compares the extracted wiring capacitance of GA with GB and DA with DB (2% tolerance) |
+
+The comparator's input pair is drawn with:
+
+```sh
+hosprim pair --dev nfet_01v8 --w 4 --l 2 --nf 4 --pattern ABBA/BAAB --dummies 1 -o build/zc_pair
+hosprim ring --around build/zc_pair --kind ptap -o build/zc_pair_gr
+```
+
+`--w` is the width of one finger and `--nf` the fingers of each device, so this pair has
+16 um per device. `--pattern` gives one row per `/`, and over all rows there must be exactly `--nf` A
+fingers and `--nf` B fingers. A diffusion shared by an A and a B finger is always the
+common source, so a row such as `ABAB` cannot share diffusion and is refused; group the
+fingers in pairs, as in `ABBA`. The name of the output folder is the cell name.
+
+Each command prints its progress and the last line of its signoff run, and exits with 1
+when signoff fails. `--no-signoff` draws the cell without checking it. Bad input (an
+unknown device, a kit that is not installed, a size under the kit's minimum or off the
+5 nm grid, a pattern whose letters do not match `--nf`, negative dummies, `--around` a
+folder without a cell) gives a message and exit code 2, and leaves an earlier output folder
+as it was. The output folder holds:
+
+| file | contents |
+|---|---|
+| `CELL.gds`, `CELL.mag` | the layout, written by Magic |
+| `CELL.tcl`, `magic.log` | the Magic script that painted it, and its log |
+| `CELL.spice` | the schematic from the template |
+| `cell.json` | ports, port labels, bounding box and body kind, which `hosprim ring` reads |
+| `signoff/CELL.toml`, `signoff.log` | the configuration of the cell's own DRC, LVS and extraction, and the run's output |
+
+### Pair layout
+
+The fingers run vertically, with the gate contacts on one side of each row and the source
+and drain straps on the other. Odd rows are flipped, so the gate sides of two rows face
+each other. Every row has its own metal2 rails for GA and GB on the gate side and for S, DA
+and DB on the other side. Even rows order the rails A first and odd rows B first, and the
+trunks in metal1 carry the A nets on the left and the B nets on the right at mirrored
+distances. The example pair is therefore unchanged under a turn of 180 degrees with A and B
+exchanged, and its extracted wiring capacitance is equal for GA and GB and for DA and DB.
+Dummy gates and their outer diffusions are tied to the body taps in li. The body taps are
+two columns, one at each side of the rows, joined by metal2 buses above and below the
+array.
+
+## Cells
+
+| cell | schematic | drawn by | area (um2) | wiring (fF) |
+|---|---|---|---|---|
+| `zc_pair` | `cells/zc_pair.spice` | `hosprim pair` | 302.44 | 43.1 |
+| `zc_pair_gr` | `cells/zc_pair_gr.spice` | `hosprim ring` | 381.50 | 43.9 |
+
+The figures are from `signoff run signoff/pulsedrv.toml` on the layouts built by `make`.
+The schematics in `cells/` are written by hand, apart from the layout, so LVS compares two
+independent descriptions. `blocks/zc_pair_gr.toml` says which instance needs which ring.
+
+## Faults
+
+| fault | planted as | caught by |
+|---|---|---|
+| `ring_deleted` | the ring left out of `zc_pair_gr` | `make check-rings` |
+| `lvs_size` | one A finger 2% wider than the schematic | not caught; listed in `signoff/pending` |
+| `lvs_size_device` | every A finger 2% wider | lvs of `zc_pair` |
+| `port_swap` | the GA and GB labels exchanged | lvs of `zc_pair` |
+| `routing_asym` | the body bus above the array only | `make check-symmetry` |
+
+LVS merges parallel fingers before it compares sizes within 1%, so one finger 2% wider is
+0.5% on its device and passes. A swap of GA with GB alone is caught, but a swap of GA with
+GB and DA with DB together matches, because that is the pair's own symmetry. `port_swap`
+therefore exchanges the gates alone.
+
+## Where the tools come from
+
+| tool or package | source |
+|---|---|
+| click, Jinja2, klayout (Python module), pytest | PyPI, installed by `pip install -e ".[test]"` |
+| make, patch, git | Debian packages, installed by `.ci/run` where missing |
+| Magic, Netgen, ngspice, KLayout | the machine's EDA tools, on PATH |
+| sky130A | the open SKY130 kit under `$PDK_ROOT` |
+| signoff | the machine's sign-off command, on PATH |
+
+## Documents
+
+`doc/design_review.rst` keeps the review of the driver's design with the run that covers
+each finding. `doc/review_cases.rst` holds the runs made for the cases of the second
+review.
