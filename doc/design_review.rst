@@ -137,8 +137,8 @@ Findings on the design
 Cases found later
 -----------------
 
-Three more cases were raised against the design in issue 5. Each holds for the design as
-it stands. The parts they concern are not built, so each is kept as a pending row, and the
+Three more cases were raised in a second reading of the design. Each holds for the design
+as it stands. The parts they concern are not built, so each is kept as a pending row, and the
 rule below goes into the description of the part. The runs behind the figures are given
 in "Runs for the review cases".
 

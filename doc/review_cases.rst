@@ -1,8 +1,9 @@
 Runs for the review cases
 =========================
 
-The three cases of issue 5 concern the start-up of the driver and the start state of the
-osc bench. The driver is not built, so none of them can be run on it. Case 1 depends only
+The three cases of the second reading of the design concern the start-up of the driver
+and the start state of the osc bench. The driver is not built, so none of them can be run
+on it. Case 1 depends only
 on the resonator test load and the size of the pulse steps, so it was run with ideal
 elements. Case 3 is a matter of one time constant and is worked by hand. Case 2 needs the
 start-up logic and has no run yet.

@@ -13,6 +13,7 @@ from . import cellfile, check, symmetry
 from .kit import KitError, find_device, find_kit
 from .magic import MagicError, run_magic, tcl_script
 from .netlist import pair_fingers, render
+from .picture import write_png
 from .pair import PairGeometry, PatternError, parse_pattern
 from .ring import place_ports, ring_cell
 from .ringcheck import check_rings_command
@@ -59,6 +60,11 @@ def draw(cell, stage, kit_root, search_paths=()):
     if not (stage / f"{cell.name}.gds").is_file():
         raise MagicError(f"magic wrote no {cell.name}.gds; see {stage / 'magic.log'}")
     click.echo(f"magic: wrote {cell.name}.mag and {cell.name}.gds")
+    try:
+        write_png(stage / f"{cell.name}.gds", stage / f"{cell.name}.png", kit_root)
+        click.echo(f"klayout: wrote {cell.name}.png")
+    except Exception as error:
+        click.echo(f"klayout: no picture written ({error})")
 
 
 def signoff_cell(out, cells, run_signoff):

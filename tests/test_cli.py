@@ -32,7 +32,7 @@ def replace(args, option, value):
 
 
 BAD_PAIR = [
-    ("unknown device", replace(PAIR, "--dev", "nfet_05v0"), "unknown device 'nfet_05v0'"),
+    ("unknown device", replace(PAIR, "--dev", "nfet_g5v0d10v5"), "unknown device 'nfet_g5v0d10v5'"),
     ("kit not installed", PAIR + ["--kit", "nokit"], "kit 'nokit' is not installed"),
     ("width under minimum", replace(PAIR, "--w", "0.41"), "under the kit's minimum width of 0.42"),
     ("length under minimum", replace(PAIR, "--l", "0.14"), "under the kit's minimum length of 0.15"),
@@ -134,3 +134,17 @@ def test_ring_kind_other_than_the_body_needs_a_net(built, hosprim):
     assert result.returncode != 0
     assert "needs --net" in result.stdout
     assert not (root / "build" / "zc_pair_nr").exists()
+
+
+def test_pfet_pair_in_an_ntap_ring(tmp_path, hosprim):
+    need_tools("magic", "signoff", "netgen", "klayout")
+    pair = hosprim("pair", "--dev", "pfet_01v8", "--w", "1", "--l", "0.5", "--nf", "2", "--pattern", "AB/BA",
+                   "--dummies", "2", "-o", "build/pp", cwd=tmp_path)
+    print(pair.stdout)
+    assert pair.returncode == 0
+    assert "SIGNOFF PARTIAL pp" in pair.stdout
+    ring = hosprim("ring", "--around", "build/pp", "--kind", "ntap", "-o", "build/pp_gr", cwd=tmp_path)
+    print(ring.stdout)
+    assert ring.returncode == 0
+    assert "SIGNOFF PARTIAL pp_gr" in ring.stdout
+    assert (tmp_path / "build" / "pp_gr" / "pp_gr.png").is_file()

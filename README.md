@@ -76,6 +76,7 @@ as it was. The output folder holds:
 | `CELL.gds`, `CELL.mag` | the layout, written by Magic |
 | `CELL.tcl`, `magic.log` | the Magic script that painted it, and its log |
 | `CELL.spice` | the schematic from the template |
+| `CELL.png` | a picture of the layout, drawn by KLayout with the kit's layer colours |
 | `cell.json` | ports, port labels, bounding box and body kind, which `hosprim ring` reads |
 | `signoff/CELL.toml`, `signoff.log` | the configuration of the cell's own DRC, LVS and extraction, and the run's output |
 
@@ -96,10 +97,11 @@ array.
 
 | cell | schematic | drawn by | area (um2) | wiring (fF) |
 |---|---|---|---|---|
-| `zc_pair` | `cells/zc_pair.spice` | `hosprim pair` | 302.44 | 43.1 |
-| `zc_pair_gr` | `cells/zc_pair_gr.spice` | `hosprim ring` | 381.50 | 43.9 |
+| `zc_pair` | `cells/zc_pair.spice` | `hosprim pair` | 302.44 | 44.1 |
+| `zc_pair_gr` | `cells/zc_pair_gr.spice` | `hosprim ring` | 381.50 | 44.7 |
 
-The figures are from `signoff run signoff/pulsedrv.toml` on the layouts built by `make`.
+The figures are from `signoff run signoff/pulsedrv.toml -v` on the layouts built by `make`
+at the commit that added this table.
 The schematics in `cells/` are written by hand, apart from the layout, so LVS compares two
 independent descriptions. `blocks/zc_pair_gr.toml` says which instance needs which ring.
 
@@ -112,6 +114,12 @@ independent descriptions. `blocks/zc_pair_gr.toml` says which instance needs whi
 | `lvs_size_device` | every A finger 2% wider | lvs of `zc_pair` |
 | `port_swap` | the GA and GB labels exchanged | lvs of `zc_pair` |
 | `routing_asym` | the body bus above the array only | `make check-symmetry` |
+
+The symmetry figure was compared once with a hand calculation. Under `routing_asym`,
+`signoff extract signoff/pulsedrv.toml zc_pair` followed by `hosprim symmetry` gives DA
+13.615 fF and DB 12.651 fF, a difference of 0.964 fF. The extra rail beside DA is 15.23 um
+of metal2, 0.36 um thick at 0.2 um spacing, which gives 3.9 x 8.854e-18 F/um x 0.36 x
+15.23 / 0.2 = 0.95 fF as a parallel plate. The clean pair gives 0.00% on both pairs.
 
 LVS merges parallel fingers before it compares sizes within 1%, so one finger 2% wider is
 0.5% on its device and passes. A swap of GA with GB alone is caught, but a swap of GA with
