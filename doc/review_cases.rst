@@ -5,7 +5,7 @@ The three cases of the second reading of the design concern the start-up of the 
 and the start state of the osc bench. The driver is not built, so none of them can be run
 on it. Case 1 depends only
 on the resonator test load and the size of the pulse steps, so it was run with ideal
-elements. Case 3 is a matter of one time constant and is worked by hand. Case 2 needs the
+elements. Case 3 is a matter of one time constant and is a hand calculation. Case 2 needs the
 start-up logic and has no run yet.
 
 Feedthrough run
@@ -78,8 +78,8 @@ Every figure below was printed by that run (ngspice-45, 0.1 s).
 
 The ring is half the peak-to-peak swing of OSC_IN from 20 us to 150 us. The threshold is
 the swing at which the MP1 step, made at the top of OSC_DRV, lifts OSC_IN from its bottom
-exactly to its centre. It is interpolated between ``margin_30_mv`` (+18.27 mV, against
-+18.26 mV by hand) and ``margin_60_mv`` (-15.64 mV, against -15.65 mV by hand). Any
+exactly to its centre. It is interpolated between ``margin_30_mv`` (+18.27 mV, against a
+hand value of +18.26 mV) and ``margin_60_mv`` (-15.64 mV, against -15.65 mV). Any
 capacitance that the driver adds at OSC_IN, such as the comparator's gates, lowers the
 coupling, so these ideal figures are upper bounds.
 

@@ -8,6 +8,18 @@ CLEARANCE = 0.60
 METAL_WIDTH = 0.30
 
 
+def loop(centre, width, corner_gap):
+    # Four strips of the given width on a rectangle: the horizontal ones run the full length,
+    # and the vertical ones stop corner_gap short of them (a negative gap makes them meet).
+    x0, y0, x1, y1 = centre
+    return [
+        (x0, y0, x1, y0 + width),
+        (x0, y1 - width, x1, y1),
+        (x0, y0 + width + corner_gap, x0 + width, y1 - width - corner_gap),
+        (x1 - width, y0 + width + corner_gap, x1, y1 - width - corner_gap),
+    ]
+
+
 def ring_cell(name, inner, kind):
     cell = Cell(name)
     cell.instances.append(Instance(inner["cell"], "inner"))
@@ -31,38 +43,17 @@ def ring_cell(name, inner, kind):
     # contacts, li, mcon and met1 along the centre line, closed at the corners
     contact = rule("licon_size")
     margin = (TAP_WIDTH - contact) / 2
-    c_x0, c_y0, c_x1, c_y1 = out_x0 + margin, out_y0 + margin, out_x1 - margin, out_y1 - margin
-    space = rule("licon_space")
-    cuts = [
-        (c_x0, c_y0, c_x1, c_y0 + contact),
-        (c_x0, c_y1 - contact, c_x1, c_y1),
-        (c_x0, c_y0 + contact + space, c_x0 + contact, c_y1 - contact - space),
-        (c_x1 - contact, c_y0 + contact + space, c_x1, c_y1 - contact - space),
-    ]
-    for cut in cuts:
+    centre = (out_x0 + margin, out_y0 + margin, out_x1 - margin, out_y1 - margin)
+    for cut in loop(centre, contact, rule("licon_space")):
         cell.add(tapc, *cut)
-    strips = [
-        (c_x0, c_y0, c_x1, c_y0 + contact),
-        (c_x0, c_y1 - contact, c_x1, c_y1),
-        (c_x0, c_y0, c_x0 + contact, c_y1),
-        (c_x1 - contact, c_y0, c_x1, c_y1),
-    ]
+    strips = loop(centre, contact, -contact)
     li_end = rule("li_enclose_licon_end")
     for sx0, sy0, sx1, sy1 in strips:
         cell.add("locali", sx0 - li_end, sy0 - li_end, sx1 + li_end, sy1 + li_end)
-    gap = rule("mcon_space")
-    mcon_cuts = [
-        (c_x0, c_y0, c_x1, c_y0 + contact),
-        (c_x0, c_y1 - contact, c_x1, c_y1),
-        (c_x0, c_y0 + contact + gap, c_x0 + contact, c_y1 - contact - gap),
-        (c_x1 - contact, c_y0 + contact + gap, c_x1, c_y1 - contact - gap),
-    ]
-    for cut in mcon_cuts:
+    for cut in loop(centre, contact, rule("mcon_space")):
         cell.add("viali", *cut)
     pad = (METAL_WIDTH - contact) / 2
-    metal = []
-    for sx0, sy0, sx1, sy1 in strips:
-        metal.append(cell.add("metal1", sx0 - pad, sy0 - pad, sx1 + pad, sy1 + pad))
+    metal = [cell.add("metal1", sx0 - pad, sy0 - pad, sx1 + pad, sy1 + pad) for sx0, sy0, sx1, sy1 in strips]
 
     if kind == "ntap":
         enclose = snap_up(max(rule("nwell_enclose_ntap"), (rule("nwell_width") - TAP_WIDTH) / 2))

@@ -102,8 +102,9 @@ array.
 
 The figures are from `signoff run signoff/pulsedrv.toml -v` on the layouts built by `make`
 at the commit that added this table.
-The schematics in `cells/` are written by hand, apart from the layout, so LVS compares two
-independent descriptions. `blocks/zc_pair_gr.toml` says which instance needs which ring.
+The schematics in `cells/` are written directly in SPICE and are not generated from the
+layout or by hosprim, so LVS compares two independent descriptions.
+`blocks/zc_pair_gr.toml` says which instance needs which ring.
 
 ## Faults
 
