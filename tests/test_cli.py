@@ -148,3 +148,14 @@ def test_pfet_pair_in_an_ntap_ring(tmp_path, hosprim):
     assert ring.returncode == 0
     assert "SIGNOFF PARTIAL pp_gr" in ring.stdout
     assert (tmp_path / "build" / "pp_gr" / "pp_gr.png").is_file()
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: with an odd number of rows the A-first and B-first rail "
+                   "orders cannot balance, so GA and GB differ by 4.16% and DA and DB by 2.28% (ABBA/BAAB/AB)")
+def test_three_row_pair_routing_is_symmetric(tmp_path, hosprim):
+    need_tools("magic", "signoff", "netgen", "klayout")
+    result = hosprim("pair", "--dev", "nfet_01v8", "--w", "1", "--l", "0.5", "--nf", "5",
+                     "--pattern", "ABBA/BAAB/AB", "--dummies", "1", "-o", "build/odd", cwd=tmp_path)
+    print(result.stdout)
+    assert result.returncode == 0
+    assert "NOT equal" not in result.stdout
