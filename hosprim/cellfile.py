@@ -12,11 +12,10 @@ class CellFileError(Exception):
     pass
 
 
-def write(folder, cell, device, body_kind, schematic, subcells=()):
+def write(folder, cell, device, body_kind, body_port, schematic):
     labels = [dict(text=l.text, layer=l.layer, box=[l.x0, l.y0, l.x1, l.y1]) for l in cell.labels]
     data = dict(cell=cell.name, ports=list(cell.ports), device=device, body=body_kind,
-                bbox=list(cell.bbox()), labels=labels, schematic=schematic,
-                subcells=[str(s) for s in subcells])
+                body_port=body_port, bbox=list(cell.bbox()), labels=labels, schematic=schematic)
     (Path(folder) / NAME).write_text(json.dumps(data, indent=2) + "\n")
 
 
@@ -33,6 +32,8 @@ def read(folder):
         data["labels"] = [Label(l["text"], l["layer"], *l["box"]) for l in data["labels"]]
         data["bbox"] = [float(v) for v in data["bbox"]]
         data["ports"], data["body"], data["schematic"]
+        if data["body_port"] not in data["ports"]:
+            raise KeyError(f"body port {data['body_port']} is not a port")
     except (ValueError, KeyError, TypeError) as error:
         raise CellFileError(f"{path} is unreadable: {error}") from None
     for suffix in (".mag", ".gds"):

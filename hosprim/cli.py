@@ -127,7 +127,7 @@ def pair(device_name, width, length, nf, pattern, dummies, kit, out, no_signoff)
                                dummies=dummies, fingers=pair_fingers(rows, dummies), w=width, l=length)
             (stage / f"{name}.spice").write_text(schematic)
             cellfile.write(stage, cell, dict(name=device.name, polarity=device.polarity),
-                           device.body_kind, f"{name}.spice")
+                           device.body_kind, "B", f"{name}.spice")
     except MagicError as error:
         fail(str(error))
     click.echo(f"pair {name}: wrote {out}")
@@ -167,7 +167,7 @@ def ring(around, kind, net, kit, out, no_signoff):
     name = out.name
     if name == inner["cell"]:
         fail(f"the ringed cell needs a name of its own, not {name}")
-    body_port = inner["ports"][-1]
+    body_port = inner["body_port"]
     if net is None:
         if kind != inner["body"]:
             fail(f"a {kind} ring around a cell with a {inner['body']} body needs --net, "
@@ -180,19 +180,17 @@ def ring(around, kind, net, kit, out, no_signoff):
     click.echo(f"ring {name}: {kind} guard ring on {net} around {inner['cell']}")
     cell, ring_metal = ring_cell(name, inner, kind)
     ports = place_ports(cell, inner, ring_metal, net)
-    inner_rel = os.path.relpath(around.resolve(), out.resolve().parent)
+    inner_dir = Path("..") / os.path.relpath(around.resolve(), out.resolve().parent)
     try:
         with staged_output(out) as stage:
-            draw(cell, stage, kit_root, search_paths=[Path("..") / inner_rel])
+            draw(cell, stage, kit_root, search_paths=[inner_dir])
             schematic = render("ring.spice.j2", name=name, inner=inner["cell"], kind=kind, ring_net=net,
                                ports=ports, inner_ports=inner["ports"])
             (stage / f"{name}.spice").write_text(schematic)
-            cellfile.write(stage, cell, inner["device"], inner["body"], f"{name}.spice",
-                           subcells=[Path("..") / inner_rel])
+            cellfile.write(stage, cell, inner["device"], inner["body"], body_port, f"{name}.spice")
     except MagicError as error:
         fail(str(error))
     click.echo(f"ring {name}: wrote {out}")
-    inner_dir = Path("..") / inner_rel
     cells = [(inner["cell"], f"{inner_dir}/{inner['cell']}.gds", f"{inner_dir}/{inner['schematic']}"),
              (name, f"{name}.gds", f"{name}.spice")]
     signoff_cell(out, cells, not no_signoff)

@@ -27,14 +27,6 @@ class Shape:
         if self.x1 <= self.x0 or self.y1 <= self.y0:
             raise ValueError(f"empty {self.layer} box {self.x0} {self.y0} {self.x1} {self.y1}")
 
-    @property
-    def width(self):
-        return self.x1 - self.x0
-
-    @property
-    def height(self):
-        return self.y1 - self.y0
-
 
 @dataclass
 class Label:

@@ -24,11 +24,13 @@ def parse_value(text):
         value = float(number)
     except ValueError:
         raise SymmetryError(f"unreadable capacitance {text!r}") from None
-    unit = unit.lower().rstrip("f") if unit.lower() not in ("f",) else unit.lower()
-    scale = SUFFIX.get(unit[:1], 1.0) if unit else 1.0
-    if unit and unit[:1] not in SUFFIX:
+    # A SPICE scale letter may be followed by the unit F, as in 2pF or 1.5fF; a lone f is femto.
+    unit = unit.lower()
+    if len(unit) == 2 and unit.endswith("f"):
+        unit = unit[0]
+    if unit and unit not in SUFFIX:
         raise SymmetryError(f"unknown unit in capacitance {text!r}")
-    return value * scale
+    return value * SUFFIX.get(unit, 1.0)
 
 
 def net_capacitance(path):

@@ -159,3 +159,20 @@ def test_three_row_pair_routing_is_symmetric(tmp_path, hosprim):
     print(result.stdout)
     assert result.returncode == 0
     assert "NOT equal" not in result.stdout
+
+
+def test_second_ring_keeps_the_body_port(tmp_path, hosprim):
+    need_tools("magic")
+    steps = [
+        ("pair", "--dev", "nfet_01v8", "--w", "1", "--l", "0.5", "--nf", "2", "--pattern", "AB/BA",
+         "-o", "build/p", "--no-signoff"),
+        ("ring", "--around", "build/p", "--kind", "ntap", "--net", "VDD", "-o", "build/p_nr", "--no-signoff"),
+        ("ring", "--around", "build/p_nr", "--kind", "ptap", "-o", "build/p_nr_pr", "--no-signoff"),
+    ]
+    for step in steps:
+        result = hosprim(*step, cwd=tmp_path)
+        print(result.stdout)
+        assert result.returncode == 0
+    assert "ptap guard ring on B around p_nr" in result.stdout
+    text = (tmp_path / "build" / "p_nr_pr" / "p_nr_pr.spice").read_text()
+    assert ".subckt p_nr_pr DA DB GA GB S VDD B" in text

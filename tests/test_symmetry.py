@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 from click.testing import CliRunner
 
-from hosprim.symmetry import SymmetryError, compare, net_capacitance, symmetry_command
+from hosprim.symmetry import SymmetryError, compare, net_capacitance, parse_value, symmetry_command
 
 CASES = Path(__file__).parent / "cases"
 
@@ -16,6 +16,18 @@ def test_pieces_of_a_net_add_up():
     assert totals["DB"] == pytest.approx(2.00e-15)
     assert totals["GA"] == pytest.approx(1.5e-15)
     assert totals["GB"] == pytest.approx(1.5e-15)
+
+
+@pytest.mark.parametrize("text,value", [("3e-15", 3e-15), ("1.0f", 1e-15), ("1.5fF", 1.5e-15),
+                                        ("1.5ff", 1.5e-15), ("2pF", 2e-12), ("2p", 2e-12), ("40a", 40e-18)])
+def test_capacitance_units(text, value):
+    assert parse_value(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["1.2.3f", "2meg", "1.0ffF", "fF"])
+def test_garbled_capacitance_units_fail(text):
+    with pytest.raises(SymmetryError):
+        parse_value(text)
 
 
 def test_just_inside_and_just_past_the_tolerance():
