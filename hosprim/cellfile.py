@@ -12,10 +12,11 @@ class CellFileError(Exception):
     pass
 
 
-def write(folder, cell, device, body_kind, body_port, schematic):
+def write(folder, cell, device, body_kind, body_port, schematic, cells):
     labels = [dict(text=l.text, layer=l.layer, box=[l.x0, l.y0, l.x1, l.y1]) for l in cell.labels]
     data = dict(cell=cell.name, ports=list(cell.ports), device=device, body=body_kind,
-                body_port=body_port, bbox=list(cell.bbox()), labels=labels, schematic=schematic)
+                body_port=body_port, bbox=list(cell.bbox()), labels=labels, schematic=schematic,
+                cells=[list(entry) for entry in cells])
     (Path(folder) / NAME).write_text(json.dumps(data, indent=2) + "\n")
 
 
@@ -32,6 +33,9 @@ def read(folder):
         data["labels"] = [Label(l["text"], l["layer"], *l["box"]) for l in data["labels"]]
         data["bbox"] = [float(v) for v in data["bbox"]]
         data["ports"], data["body"], data["schematic"]
+        data["cells"] = [tuple(str(part) for part in entry) for entry in data["cells"]]
+        if any(len(entry) != 3 for entry in data["cells"]):
+            raise ValueError("each entry of cells needs a name, a layout and a schematic")
         if data["body_port"] not in data["ports"]:
             raise KeyError(f"body port {data['body_port']} is not a port")
     except (ValueError, KeyError, TypeError) as error:

@@ -126,12 +126,13 @@ def pair(device_name, width, length, nf, pattern, dummies, kit, out, no_signoff)
             schematic = render("pair.spice.j2", name=name, device=device, pattern=pattern,
                                dummies=dummies, fingers=pair_fingers(rows, dummies), w=width, l=length)
             (stage / f"{name}.spice").write_text(schematic)
+            cells = [(name, f"{name}.gds", f"{name}.spice")]
             cellfile.write(stage, cell, dict(name=device.name, polarity=device.polarity),
-                           device.body_kind, "B", f"{name}.spice")
+                           device.body_kind, "B", f"{name}.spice", cells)
     except MagicError as error:
         fail(str(error))
     click.echo(f"pair {name}: wrote {out}")
-    signoff_cell(out, [(name, f"{name}.gds", f"{name}.spice")], not no_signoff)
+    signoff_cell(out, cells, not no_signoff)
     if not no_signoff:
         report_symmetry(out / "build" / "signoff" / name / "netlists" / f"{name}.spice")
 
@@ -181,18 +182,21 @@ def ring(around, kind, net, kit, out, no_signoff):
     cell, ring_metal = ring_cell(name, inner, kind)
     ports = place_ports(cell, inner, ring_metal, net)
     inner_dir = Path("..") / os.path.relpath(around.resolve(), out.resolve().parent)
+
+    # every cell below the ring, so that signoff finds each subcircuit
+    cells = [(cell_name, os.path.normpath(inner_dir / layout), os.path.normpath(inner_dir / netlist))
+             for cell_name, layout, netlist in inner["cells"]]
+    cells.append((name, f"{name}.gds", f"{name}.spice"))
     try:
         with staged_output(out) as stage:
             draw(cell, stage, kit_root, search_paths=[inner_dir])
             schematic = render("ring.spice.j2", name=name, inner=inner["cell"], kind=kind, ring_net=net,
                                ports=ports, inner_ports=inner["ports"])
             (stage / f"{name}.spice").write_text(schematic)
-            cellfile.write(stage, cell, inner["device"], inner["body"], body_port, f"{name}.spice")
+            cellfile.write(stage, cell, inner["device"], inner["body"], body_port, f"{name}.spice", cells)
     except MagicError as error:
         fail(str(error))
     click.echo(f"ring {name}: wrote {out}")
-    cells = [(inner["cell"], f"{inner_dir}/{inner['cell']}.gds", f"{inner_dir}/{inner['schematic']}"),
-             (name, f"{name}.gds", f"{name}.spice")]
     signoff_cell(out, cells, not no_signoff)
 
 

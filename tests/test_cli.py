@@ -161,18 +161,19 @@ def test_three_row_pair_routing_is_symmetric(tmp_path, hosprim):
     assert "NOT equal" not in result.stdout
 
 
-def test_second_ring_keeps_the_body_port(tmp_path, hosprim):
-    need_tools("magic")
+def test_second_ring_keeps_the_body_port_and_finds_every_subcell(tmp_path, hosprim):
+    need_tools("magic", "signoff", "netgen", "klayout")
     steps = [
         ("pair", "--dev", "nfet_01v8", "--w", "1", "--l", "0.5", "--nf", "2", "--pattern", "AB/BA",
          "-o", "build/p", "--no-signoff"),
         ("ring", "--around", "build/p", "--kind", "ntap", "--net", "VDD", "-o", "build/p_nr", "--no-signoff"),
-        ("ring", "--around", "build/p_nr", "--kind", "ptap", "-o", "build/p_nr_pr", "--no-signoff"),
+        ("ring", "--around", "build/p_nr", "--kind", "ptap", "-o", "build/p_nr_pr"),
     ]
     for step in steps:
         result = hosprim(*step, cwd=tmp_path)
         print(result.stdout)
         assert result.returncode == 0
     assert "ptap guard ring on B around p_nr" in result.stdout
+    assert "SIGNOFF PARTIAL p_nr_pr" in result.stdout and "3 passed" in result.stdout
     text = (tmp_path / "build" / "p_nr_pr" / "p_nr_pr.spice").read_text()
     assert ".subckt p_nr_pr DA DB GA GB S VDD B" in text
