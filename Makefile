@@ -5,7 +5,7 @@ HOSPRIM = PYTHONPATH=$(CURDIR) $(PYTHON) -m hosprim
 CHECK ?=
 SOURCES = $(wildcard hosprim/*.py hosprim/templates/*)
 
-.PHONY: all layouts check-rings check-symmetry signoff test clean
+.PHONY: all layouts check-rings check-symmetry model-check model-sweep start-check resonator-lib signoff test clean
 
 all: layouts
 
@@ -26,10 +26,24 @@ check-symmetry: layouts
 	signoff extract signoff/pulsedrv.toml zc_pair
 	$(HOSPRIM) symmetry build/extracted/zc_pair.spice
 
+# model against ngspice with ideal switches, both regimes for CI and the full sweep
+model-check:
+	$(HOSPRIM) model sweep-rsw --ton 200n --rsw 1k,100k,1meg,10meg --spice -o build/model_ci
+
+model-sweep:
+	$(HOSPRIM) model sweep-rsw --ton 200n --from 1k --to 10meg --points 13 --spice -o build/model
+
+start-check:
+	$(HOSPRIM) model start-check -o build/start_check
+
+# generated from hosprim/constants.py
+resonator-lib:
+	$(HOSPRIM) model resonator -o benches/lib/resonator.sp
+
 signoff: layouts
 	signoff run signoff/pulsedrv.toml
 
-test: layouts check-rings check-symmetry
+test: layouts check-rings check-symmetry model-check start-check
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/pulsedrv.toml
 	@echo "signoff/pending:"

@@ -54,7 +54,9 @@ Findings on the design
        zero at t = 0, with .ic on OSC_IN, OSC_DRV and the low-pass node. A run with PD
        high must show the start swing within 1% in its first cycle and a decay of
        100(1 - exp(-39 pi/Q)) within 0.1 points.
-     - pending: ``project:bench:osc_start_check``
+     - ``make start-check`` with ideal switches held open (start source in
+       ``benches/lib/resonator.sp``, see the model page); with PD high on the driver,
+       pending: ``project:bench:osc_start_check``
    * - 4
      - A start below the steady swing makes a healthy driver grow during the record, so
        decay_pct reads negative, and the large early pulses shift the measured peaks.
@@ -62,7 +64,9 @@ Findings on the design
      - Every osc run starts at the full-settling swing of equation (4) for the nominal
        design (0.786 V peak-to-peak at VSUP 0.8 V), the same at every corner, sample and
        fault. decay_pct is listed in as_printed because it can be negative.
-     - pending: ``pulsedrv:spec:decay``, ``project:bench:osc_start_check``
+     - The start swing ``res_vstart`` (0.785976 V, equation (6)) in
+       ``benches/lib/resonator.sp``; pending: ``pulsedrv:spec:decay``,
+       ``project:bench:osc_start_check``
    * - 5
      - decay_pct measures how the swing relaxes toward the design's own steady state, so
        a design sustained well above 0.2 V peak can still fail it.

@@ -202,3 +202,7 @@ def ring(around, kind, net, kit, out, no_signoff):
 
 main.add_command(check_rings_command)
 main.add_command(symmetry_command)
+
+from .model_cli import model_group  # noqa: E402
+
+main.add_command(model_group)

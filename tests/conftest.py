@@ -11,8 +11,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def run_hosprim(*args, cwd=None):
-    env = dict(os.environ, PYTHONPATH=str(ROOT))
+def run_hosprim(*args, cwd=None, env=None):
+    env = dict(env or os.environ, PYTHONPATH=str(ROOT))
     return subprocess.run([sys.executable, "-m", "hosprim", *args], cwd=cwd, env=env,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=900)
 

@@ -29,8 +29,9 @@ To set up and run the tests, the ring and symmetry checks and the project's sign
 python3 -m pip install -e ".[test]" && make test
 ```
 
-`make test` runs pytest, the ring check, the symmetry check and
-`signoff run signoff/pulsedrv.toml`, and then prints `signoff/pending`. CI runs the same
+`make test` runs pytest, the ring check, the symmetry check, the model against ngspice at
+four values of R_SW (`make model-check`), the resonator's start state (`make start-check`)
+and `signoff run signoff/pulsedrv.toml`, and then prints `signoff/pending`. CI runs the same
 through `.ci/run`.
 
 ## Sign-off
@@ -50,6 +51,10 @@ project today.
 | `hosprim ring` | draws a closed, contacted ptap or ntap guard ring around an existing cell, as a new cell that holds it |
 | `hosprim check-rings DEFINITION GDS` | fails unless every instance that the block definition marks is enclosed by a closed, contacted ring of its kind |
 | `hosprim symmetry NETLIST` | compares the extracted wiring capacitance of GA with GB and DA with DB (2% tolerance) |
+| `hosprim model values` | prints the resonator's derived values and checks the step from equation (2) to (3) |
+| `hosprim model sweep-rsw` | V_OSC and E_SUP against R_SW from equations (4) to (10), as a table, CSV and PNG; with `--spice`, also in ngspice with ideal switches, compared within 10% |
+| `hosprim model start-check` | runs the resonator's start state with both switches held open |
+| `hosprim model resonator -o FILE` | writes the resonator test load with its start-state source (`benches/lib/resonator.sp`) |
 
 The comparator's input pair is drawn with:
 
@@ -115,6 +120,7 @@ layout or by hosprim, so LVS compares two independent descriptions.
 | `lvs_size_device` | every A finger 2% wider | lvs of `zc_pair` |
 | `port_swap` | the GA and GB labels exchanged | lvs of `zc_pair` |
 | `routing_asym` | the body bus above the array only | `make check-symmetry` |
+| `model_parallel` | Co1 and Co2 in parallel in the model's C_L | `make model-check` |
 
 The symmetry figure was compared once with a hand calculation. Under `routing_asym`,
 `signoff extract signoff/pulsedrv.toml zc_pair` followed by `hosprim symmetry` gives DA
@@ -131,14 +137,30 @@ therefore exchanges the gates alone.
 
 | tool or package | source |
 |---|---|
-| click, Jinja2, klayout (Python module), pytest | PyPI, installed by `pip install -e ".[test]"` |
+| click, Jinja2, klayout (Python module), matplotlib, numpy, sympy, pytest | PyPI, installed by `pip install -e ".[test]"` |
 | make, patch, git | Debian packages, installed by `.ci/run` where missing |
 | Magic, Netgen, ngspice, KLayout | the machine's EDA tools, on PATH |
 | sky130A | the open SKY130 kit under `$PDK_ROOT` |
 | signoff | the machine's sign-off command, on PATH |
 
+## Model
+
+The pulsed-driver theory of Section III is in `hosprim model`. For example:
+
+```sh
+hosprim model sweep-rsw --ton 200n --from 1k --to 10meg --points 13 --spice -o build/model
+```
+
+prints V_OSC (peak-to-peak on OSC_DRV) and the supply energy per cycle at each R_SW from the
+equations and from ngspice with ideal switches, and writes `rsw_sweep.csv` and
+`rsw_sweep.png` into the output folder. Values take SPICE suffixes (200n, 36.7k, 10meg).
+The command exits 1 if the model and ngspice differ by more than 10% anywhere.
+Oscillation benches take their resonator and its start state from `benches/lib/resonator.sp`.
+`doc/model.rst` describes the deck, the shooting and the start state, and gives the results.
+
 ## Documents
 
+`doc/model.rst` describes the model and its comparison with ngspice.
 `doc/design_review.rst` keeps the review of the driver's design with the run that covers
 each finding. `doc/review_cases.rst` holds the runs made for the cases of the second
 review.
