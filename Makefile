@@ -9,7 +9,7 @@ SOURCES = $(wildcard hosprim/*.py hosprim/templates/*)
 
 all: layouts
 
-layouts: build/zc_pair/zc_pair.gds build/zc_pair_gr/zc_pair_gr.gds
+layouts: build/zc_pair/zc_pair.gds build/zc_pair_gr/zc_pair_gr.gds build/bias_mirror/bias_mirror.gds build/zc_load/zc_load.gds
 
 # comparator input pair, 16 um per device
 build/zc_pair/zc_pair.gds: $(SOURCES)
@@ -17,6 +17,14 @@ build/zc_pair/zc_pair.gds: $(SOURCES)
 
 build/zc_pair_gr/zc_pair_gr.gds: build/zc_pair/zc_pair.gds
 	$(HOSPRIM) ring --around build/zc_pair --kind ptap -o build/zc_pair_gr $(CHECK)
+
+# bias mirror, one diode unit to four output units
+build/bias_mirror/bias_mirror.gds: $(SOURCES)
+	$(HOSPRIM) mirror --dev pfet_01v8 --ratio 1:4 --w 1 --l 4 --dummies 1 -o build/bias_mirror $(CHECK)
+
+# comparator load mirror, 32 um2 of gate per device
+build/zc_load/zc_load.gds: $(SOURCES)
+	$(HOSPRIM) mirror --dev pfet_01v8 --ratio 2:2 --w 4 --l 4 --dummies 1 -o build/zc_load $(CHECK)
 
 check-rings: layouts
 	$(HOSPRIM) check-rings blocks/zc_pair_gr.toml build/zc_pair_gr/zc_pair_gr.gds

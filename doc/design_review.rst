@@ -126,8 +126,12 @@ Findings on the design
        systematic offset is held to 1 mV or less.
      - ``hosprim pair`` today. ``hosprim pair --dev nfet_01v8 --w 4 --l 2 --nf 4
        --pattern ABBA/BAAB`` draws 16 um per device, and the LVS of ``zc_pair`` in
-       ``signoff run`` matches four fingers of w = 4 um on each device. The offset
-       itself: pending: ``pulsedrv:spec:offset_sigma``, ``pulsedrv:spec:offset_bound``
+       ``signoff run`` matches four fingers of w = 4 um on each device. The load
+       ``zc_load`` has 32 um2 per device. The offset rows are met on the schematic of
+       ``zc_core`` at all six corners (``signoff sim signoff/pulsedrv.toml offset
+       --schematic --samples 40``: sigma 1.48 to 1.67 mV, systematic -0.20 mV, see the
+       comparator page); they stay pending until the layout exists:
+       ``pulsedrv:spec:offset_sigma``, ``pulsedrv:spec:offset_bound``
    * - 12
      - The CI time had no margin and counted the fault runs wrongly. On two cores the
        runs took 50 to 55 of the 60 minutes.
@@ -183,3 +187,63 @@ in "Runs for the review cases".
      - Every osc record, at each corner and sample, starts from the low-pass node's
        periodic steady value, found by shooting on its drift per cycle while the
        oscillation runs.
+
+Findings of the second review
+-----------------------------
+
+The revised start-up and comparator reference were reviewed once more, and findings 16 to
+20 came from that reading. Findings 13 to 15 are the three cases above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 32 8 32 25
+
+   * - #
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - The reference error had no line in the pulse centre budget. A 5 mV error costs
+       about 0.99 us, and the offset bench cannot see it.
+     - major
+     - A 2 mV line (0.05 us) for the reference error, systematic plus 3 sigma. The
+       chain bench drives the whole comparator with the sine and prints ref_err_mv.
+     - pending: ``project:bench:chain``, ``project:cell:comparator``
+   * - 17
+     - A pseudo-resistor low-pass cannot hold its time constant over the corners. Its
+       conductance spreads 100 to 500 times, and at ff_85 its ripple leads the crossing
+       by 3.8% of T.
+     - major
+     - The reference is linear and tracks the corners, for example a switched-capacitor
+       resistor clocked away from the crossings with tau = (C_LP/C_s) T/2, and tau lies
+       between 0.77 and 2 ms at every corner.
+     - pending: ``project:bench:chain``, ``project:cell:comparator``
+   * - 18
+     - The startup figure could be met with no oscillation: a runaway, a VDD ramp or a
+       floating OSC_DRV reads as a 0.4 V swing, and the start-up amplifier alone swings
+       0.3 to 0.43 V.
+     - blocker
+     - A start counts only after 50 cycles of 0.4 V swing about each period's mean, with
+       the CLK period within 2% of T and the pulsed loop running. The Cx source current
+       is printed beside it, and a self-test without the amplifier must print no start.
+     - pending: ``pulsedrv:spec:startup``, ``project:cell:startup_amp``
+   * - 19
+     - A hand-over threshold near 100 mV sits at a runaway's own feedthrough, 52 mV on
+       top of up to 46 mV of ringing.
+     - major
+     - The threshold is 150 mV or more, and any CLK half period shorter than T/4
+       (7.6 us) drops the state to start-up. Lost-oscillation starts at 45 and 90 mV are
+       added.
+     - pending: ``pulsedrv:spec:startup``, ``project:cell:timer``
+   * - 20
+     - The CI time table left out the shooting runs and undercounted start-up, about 142
+       minutes on one core in all.
+     - major
+     - Startup runs end 50 cycles after their figure or at 500 cycles, Monte Carlo
+       samples are placed with one short run on the corner's shooting slope, and both
+       are timed before layout.
+     - pending: ``project:ci_timing``
+
+Findings 10, 16 and 17 and the comparator's share of finding 1 are held by the
+chain bench, which needs ``zc_comp`` and is not written yet.

@@ -12,7 +12,8 @@ import click
 from . import cellfile, check, symmetry
 from .kit import KitError, find_device, find_kit
 from .magic import MagicError, run_magic, tcl_script
-from .netlist import pair_fingers, render
+from .mirror import IDLE, MirrorError, MirrorGeometry, arrange, letter, net_name, parse_ratio
+from .netlist import mirror_fingers, pair_fingers, render
 from .picture import write_png
 from .pair import PairGeometry, PatternError, parse_pattern
 from .ring import place_ports, ring_cell
@@ -28,6 +29,21 @@ def fail(message):
 
 def on_grid(value):
     return abs(value / GRID - round(value / GRID)) < 1e-6
+
+
+def check_device(device_name, kit, width, length):
+    try:
+        device = find_device(device_name)
+        kit_root = find_kit(kit)
+    except KitError as error:
+        fail(str(error))
+    if width < device.min_w:
+        fail(f"--w {width} is under the kit's minimum width of {device.min_w} um for {device.name}")
+    if length < device.min_l:
+        fail(f"--l {length} is under the kit's minimum length of {device.min_l} um for {device.name}")
+    if not (on_grid(width) and on_grid(length)):
+        fail(f"--w and --l must lie on the {GRID} um grid")
+    return device, kit_root
 
 
 @contextmanager
@@ -95,17 +111,7 @@ def main():
 @click.option("--no-signoff", is_flag=True, help="draw only, without the signoff DRC, LVS and extraction")
 def pair(device_name, width, length, nf, pattern, dummies, kit, out, no_signoff):
     """Draw a common-centroid matched pair."""
-    try:
-        device = find_device(device_name)
-        kit_root = find_kit(kit)
-    except KitError as error:
-        fail(str(error))
-    if width < device.min_w:
-        fail(f"--w {width} is under the kit's minimum width of {device.min_w} um for {device.name}")
-    if length < device.min_l:
-        fail(f"--l {length} is under the kit's minimum length of {device.min_l} um for {device.name}")
-    if not (on_grid(width) and on_grid(length)):
-        fail(f"--w and --l must lie on the {GRID} um grid")
+    device, kit_root = check_device(device_name, kit, width, length)
     if nf < 1:
         fail(f"--nf must be 1 or more, not {nf}")
     if dummies < 0:
@@ -147,6 +153,66 @@ def report_symmetry(netlist):
         click.echo(f"wiring: {result['first']} {result['first_ff']:.2f} fF, {result['second']} "
                    f"{result['second_ff']:.2f} fF, {word} {100 * symmetry.TOLERANCE:.0f}% "
                    f"({100 * result['mismatch']:.2f}%)")
+
+
+@main.command()
+@click.option("--dev", "device_name", required=True, help="nfet_01v8 or pfet_01v8")
+@click.option("--ratio", required=True, help="unit counts, diode first, e.g. 1:4 or 1:4:2")
+@click.option("--w", "width", type=float, default=1.0, show_default=True, help="unit finger width in um")
+@click.option("--l", "length", type=float, required=True, help="gate length in um")
+@click.option("--rows", "row_count", type=int, default=1, show_default=True, help="rows of units")
+@click.option("--dummies", type=int, default=1, show_default=True, help="dummy fingers at each row end")
+@click.option("--kit", default=None, help="kit under $PDK_ROOT (default $PDK or sky130A)")
+@click.option("-o", "--out", required=True, type=click.Path(file_okay=False), help="output folder; its name is the cell name")
+@click.option("--no-signoff", is_flag=True, help="draw only, without the signoff DRC, LVS and extraction")
+def mirror(device_name, ratio, width, length, row_count, dummies, kit, out, no_signoff):
+    """Draw a common-centroid current mirror of unit devices."""
+    device, kit_root = check_device(device_name, kit, width, length)
+    if dummies < 0:
+        fail(f"--dummies must be 0 or more, not {dummies}")
+    try:
+        counts = parse_ratio(ratio)
+        arrangement = arrange(counts, row_count)
+    except MirrorError as error:
+        fail(str(error))
+
+    out = Path(out)
+    name = out.name
+    ratio = ":".join(str(count) for count in counts)
+    rows = "1 row" if row_count == 1 else f"{row_count} rows"
+    click.echo(f"mirror {name}: {device.name} w={width} l={length}, ratio {ratio} ({sum(counts)} units), "
+               f"{rows}, {dummies} dumm{'y' if dummies == 1 else 'ies'} at each row end")
+    geometry = MirrorGeometry(device, width, length, arrangement, dummies, name)
+    report_arrangement(arrangement, geometry)
+    cell = geometry.build()
+    try:
+        with staged_output(out) as stage:
+            draw(cell, stage, kit_root)
+            schematic = render("mirror.spice.j2", name=name, device=device, ratio=ratio, rows=row_count,
+                               dummies=dummies, ports=cell.ports, fingers=mirror_fingers(arrangement, dummies),
+                               w=width, l=length)
+            (stage / f"{name}.spice").write_text(schematic)
+            cells = [(name, f"{name}.gds", f"{name}.spice")]
+            cellfile.write(stage, cell, dict(name=device.name, polarity=device.polarity),
+                           device.body_kind, "B", f"{name}.spice", cells)
+    except MagicError as error:
+        fail(str(error))
+    click.echo(f"mirror {name}: wrote {out}")
+    signoff_cell(out, cells, not no_signoff)
+
+
+def report_arrangement(arrangement, geometry):
+    names = ", ".join(f"{letter(index)} {net_name(index)}" for index in range(len(arrangement.counts)))
+    click.echo(f"arrangement ({names}, d dummy gate):")
+    for index, (grid, drawn) in enumerate(zip(arrangement.grid, arrangement.drawn)):
+        units = " ".join("d" if unit is None else letter(unit) for unit in grid)
+        gates = " ".join("d" if gate == IDLE else letter(int(gate[1:])) for gate in drawn)
+        ends = " ".join(["d"] * geometry.dummies)
+        click.echo(f"  row {index}: {units:<{2 * len(grid)}}  drawn {' '.join(filter(None, [ends, gates, ends]))}")
+    offsets = []
+    for net, (x, y) in arrangement.centroids().items():
+        offsets.append(f"{net} {x * geometry.pitch:+.3f} {y * geometry.row_pitch:+.3f}")
+    click.echo("centroid offsets from the array centre (x y, um): " + ", ".join(offsets))
 
 
 @main.command()

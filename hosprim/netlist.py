@@ -2,6 +2,7 @@
 
 from jinja2 import Environment, PackageLoader, StrictUndefined
 
+from .mirror import IDLE
 from .pair import diffusion_nets
 
 _env = Environment(loader=PackageLoader("hosprim", "templates"), undefined=StrictUndefined,
@@ -22,6 +23,23 @@ def pair_fingers(rows, dummies):
             drain = left if left.startswith("D") else right
             source = right if drain == left else left
             fingers.append(dict(name=f"{letter}{index}_{position}", drain=drain, gate="G" + letter, source=source))
+    return fingers
+
+
+def mirror_fingers(arrangement, dummies):
+    fingers = []
+    for index, (row, row_nets) in enumerate(zip(arrangement.drawn, arrangement.nets)):
+        nets = ["B"] * dummies + list(row_nets) + ["B"] * dummies
+        gates = ["dummy"] * dummies + list(row) + ["dummy"] * dummies
+        for position, gate in enumerate(gates):
+            left, right = nets[position], nets[position + 1]
+            if gate in ("dummy", IDLE):
+                inner = left == "B" or (left == "S" and right != "B")
+                drain, source = (right, left) if inner else (left, right)
+                fingers.append(dict(name=f"DUM{index}_{position}", drain=drain, gate="B", source=source))
+                continue
+            drain, source = (left, right) if left == gate else (right, left)
+            fingers.append(dict(name=f"{gate}_{index}_{position}", drain=drain, gate="D0", source=source))
     return fingers
 
 

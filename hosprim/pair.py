@@ -58,8 +58,8 @@ def diffusion_nets(row):
                        "group the fingers in pairs, as in ABBA")
 
 
-class PairGeometry:
-    def __init__(self, device, w, l, rows, dummies, name):
+class FingerRows:
+    def __init__(self, device, w, l, rows, dummies, name, gate_rails=2, sd_rails=3):
         self.device = device
         self.w = w
         self.l = l
@@ -81,8 +81,8 @@ class PairGeometry:
                               gate_li + rule("li_space") - l))
         self.pitch = snap(l + self.sd)
         contact_rows = contact + GATE_CONTACT_GAP + BUS_CLEARANCE
-        self.gate_extent = snap(contact_rows + BUS_PITCH + METAL_WIDTH / 2)
-        self.sd_extent = snap(BUS_CLEARANCE + 2 * BUS_PITCH + METAL_WIDTH / 2)
+        self.gate_extent = snap(contact_rows + (gate_rails - 1) * BUS_PITCH + METAL_WIDTH / 2)
+        self.sd_extent = snap(BUS_CLEARANCE + (sd_rails - 1) * BUS_PITCH + METAL_WIDTH / 2)
         self.row_height = snap(self.gate_extent + self.w + self.sd_extent)
         self.buses = {}
 
@@ -96,7 +96,7 @@ class PairGeometry:
     def row_width(self, row):
         return (len(row) + 2 * self.dummies) * self.pitch + self.sd
 
-    def build(self):
+    def place_rows(self):
         width = max(self.row_width(row) for row in self.rows)
 
         # tap columns on both sides of the rows
@@ -104,23 +104,21 @@ class PairGeometry:
         self.tap_left = (-gap - TAP_WIDTH, -gap)
         self.tap_right = (width + gap, width + gap + TAP_WIDTH)
 
+        # odd rows are flipped, so that the gate sides of two rows face each other
         for index, row in enumerate(self.rows):
             base = index * (self.row_height + ROW_GAP)
             flipped = index % 2 == 1
             y0 = base + (self.gate_extent if flipped else self.sd_extent)
             x0 = (width - self.row_width(row)) / 2
-            # even rows take A first and odd rows B first, so the two devices get equal wire
-            first, second = ("A", "B") if index % 2 == 0 else ("B", "A")
-            self.draw_row(row, x0, y0, -1 if flipped else 1,
-                          ["G" + first, "G" + second], ["S", "D" + first, "D" + second])
+            yield index, row, x0, y0, -1 if flipped else 1
 
-        self.draw_taps_and_trunks()
-        return self.cell
+    def gate_net(self, letter):
+        return "G" + letter
 
-    def draw_row(self, row, x0, y0, sign, gate_order, sd_order):
+    def draw_row(self, row, row_nets, x0, y0, sign, gate_order, sd_order):
         w, l, sd, pitch, nd = self.w, self.l, self.sd, self.pitch, self.dummies
         letters = ["dummy"] * nd + list(row) + ["dummy"] * nd
-        nets = ["B"] * nd + diffusion_nets(row) + ["B"] * nd
+        nets = ["B"] * nd + list(row_nets) + ["B"] * nd
         count = len(letters)
         contact = rule("licon_size")
         y_bottom, y_top = y0, y0 + w
@@ -130,12 +128,12 @@ class PairGeometry:
         self.box(self.diff, x0, y_bottom, x0 + count * pitch + sd, y_top)
 
         # bus rails of this row
-        rail = {}
+        gate_rail, sd_rail = {}, {}
         for k, net in enumerate(gate_order):
-            rail[net] = gate_edge + sign * (GATE_CONTACT_GAP + contact + BUS_CLEARANCE + k * BUS_PITCH)
+            gate_rail[net] = gate_edge + sign * (GATE_CONTACT_GAP + contact + BUS_CLEARANCE + k * BUS_PITCH)
         for k, net in enumerate(sd_order):
-            rail[net] = sd_edge - sign * (BUS_CLEARANCE + k * BUS_PITCH)
-        for net, y in rail.items():
+            sd_rail[net] = sd_edge - sign * (BUS_CLEARANCE + k * BUS_PITCH)
+        for net, y in [*gate_rail.items(), *sd_rail.items()]:
             self.buses.setdefault(net, []).append(y)
 
         pc_near = gate_edge + sign * GATE_CONTACT_GAP
@@ -169,7 +167,7 @@ class PairGeometry:
             ext = rule("m1_enclose_mcon_end")
             self.box("metal1", centre - half - rule("m1_enclose_mcon"), pc_near - sign * ext,
                      centre + half + rule("m1_enclose_mcon"), pc_far + sign * ext)
-            target = rail["G" + letter]
+            target = gate_rail[self.gate_net(letter)]
             self.box("metal1", centre - METAL_WIDTH / 2, pc_near, centre + METAL_WIDTH / 2,
                      target + sign * (VIA_DRAWN / 2 + VIA_METAL_END))
             self.via(centre, target)
@@ -191,12 +189,12 @@ class PairGeometry:
             self.box("viali", cx - contact / 2, cy0, cx + contact / 2, cy1)
             ext = rule("m1_enclose_mcon_end")
             near = cy1 + ext if sign > 0 else cy0 - ext
-            target = rail[net]
+            target = sd_rail[net]
             self.box("metal1", cx - METAL_WIDTH / 2, near, cx + METAL_WIDTH / 2,
                      target - sign * (VIA_DRAWN / 2 + VIA_METAL_END))
             self.via(cx, target)
 
-    def draw_taps_and_trunks(self):
+    def draw_taps(self):
         contact = rule("licon_size")
         all_rails = [y for ys in self.buses.values() for y in ys]
         # body buses above and below the array, so that both outer rails see the same neighbour
@@ -227,28 +225,55 @@ class PairGeometry:
             enclose = rule("nwell_enclose_ntap")
             self.box("nwell", self.tap_left[0] - enclose, tap_y0 - enclose,
                      self.tap_right[1] + enclose, tap_y1 + enclose)
+        self.tap_span = (tap_y0, tap_y1)
+        return centres, tap_label
 
-        # trunks: A nets on the left, B nets on the right, at mirrored distances
-        trunk_x = {}
-        for k, (left, right) in enumerate((("S", None), ("DA", "DB"), ("GA", "GB"))):
-            offset = (METAL_WIDTH / 2 + rule("m1_space") + 0.06 + METAL_WIDTH / 2) + k * BUS_PITCH
-            trunk_x[left] = centres[0] - offset
-            trunk_x["S_right" if right is None else right] = centres[1] + offset
-        x_min = min(trunk_x.values()) - VIA_DRAWN / 2 - VIA_METAL_END
-        x_max = max(trunk_x.values()) + VIA_DRAWN / 2 + VIA_METAL_END
+    def trunk_offset(self, k):
+        return (METAL_WIDTH / 2 + rule("m1_space") + 0.06 + METAL_WIDTH / 2) + k * BUS_PITCH
 
-        trunks = {}
-        for name, x in trunk_x.items():
-            net = "S" if name.startswith("S") else name
+    def draw_trunks(self, places):
+        # met1 trunks at the given (net, x), each with a via on every rail of its net
+        x_min = min(x for _, x in places) - VIA_DRAWN / 2 - VIA_METAL_END
+        x_max = max(x for _, x in places) + VIA_DRAWN / 2 + VIA_METAL_END
+
+        trunks = []
+        for net, x in places:
             ys = self.buses[net]
             reach = VIA_DRAWN / 2 + VIA_METAL_END
-            trunks[name] = self.box("metal1", x - METAL_WIDTH / 2, min(ys) - reach, x + METAL_WIDTH / 2, max(ys) + reach)
+            trunks.append(self.box("metal1", x - METAL_WIDTH / 2, min(ys) - reach, x + METAL_WIDTH / 2, max(ys) + reach))
             for y in ys:
                 self.via(x, y)
+
+        # rails in met2 across all trunks
 
         for net, ys in self.buses.items():
             for y in ys:
                 self.box("metal2", x_min, y - METAL_WIDTH / 2, x_max, y + METAL_WIDTH / 2)
+        return trunks
+
+
+class PairGeometry(FingerRows):
+    def build(self):
+        for index, row, x0, y0, sign in self.place_rows():
+            # even rows take A first and odd rows B first, so the two devices get equal wire
+            first, second = ("A", "B") if index % 2 == 0 else ("B", "A")
+            self.draw_row(row, diffusion_nets(row), x0, y0, sign,
+                          ["G" + first, "G" + second], ["S", "D" + first, "D" + second])
+
+        self.draw_taps_and_trunks()
+        return self.cell
+
+    def draw_taps_and_trunks(self):
+        centres, tap_label = self.draw_taps()
+
+        # trunks: A nets on the left, B nets on the right, at mirrored distances
+        trunk_x = {}
+        for k, (left, right) in enumerate((("S", None), ("DA", "DB"), ("GA", "GB"))):
+            offset = self.trunk_offset(k)
+            trunk_x[left] = centres[0] - offset
+            trunk_x["S_right" if right is None else right] = centres[1] + offset
+        places = [("S" if name.startswith("S") else name, x) for name, x in trunk_x.items()]
+        trunks = dict(zip(trunk_x, self.draw_trunks(places)))
 
         # port labels on metal, in the order of the schematic's ports
         for port in PORTS:

@@ -10,8 +10,9 @@ pattern shares diffusion between its devices. The cell is then judged by `signof
 The library is proven on `pulsedrv`, the pulsed sustaining driver of a 32 kHz MEMS
 timekeeping resonator, after "Design of Ultra-Low Power Pulse-Driven MEMS Oscillator"
 (Section III). Its specification is `signoff/pulsedrv.limits.toml`, a locked copy that is
-never edited. So far the comparator's input pair and its guard ring are built. Everything
-else of the driver is listed in `signoff/pending`.
+never edited. So far the comparator's input pair with its guard ring, the comparator's load
+mirror and the bias mirror are built. Everything else of the driver is listed in
+`signoff/pending`.
 
 ## Running it
 
@@ -48,6 +49,7 @@ project today.
 | command | does |
 |---|---|
 | `hosprim pair` | draws two matched devices in rows of fingers following a pattern, with dummies at every row end and body taps, and checks the cell with signoff |
+| `hosprim mirror` | draws a current mirror as equal unit devices in a common-centroid arrangement computed from the ratio, with dummies at every row end and body taps, and checks the cell with signoff |
 | `hosprim ring` | draws a closed, contacted ptap or ntap guard ring around an existing cell, as a new cell that holds it |
 | `hosprim check-rings DEFINITION GDS` | fails unless every instance that the block definition marks is enclosed by a closed, contacted ring of its kind |
 | `hosprim symmetry NETLIST` | compares the extracted wiring capacitance of GA with GB and DA with DB (2% tolerance) |
@@ -69,12 +71,24 @@ fingers and `--nf` B fingers. A diffusion shared by an A and a B finger is alway
 common source, so a row such as `ABAB` cannot share diffusion and is refused; group the
 fingers in pairs, as in `ABBA`. The name of the output folder is the cell name.
 
+The bias mirror is drawn with:
+
+```sh
+hosprim mirror --dev pfet_01v8 --ratio 1:4 --l 4 -o build/bias_mirror
+```
+
+`--ratio` gives the unit count of the diode first and then of each output, and is not
+reduced, so `2:2` is two diode units and two output units and `1:4:2` has two outputs.
+`--w` is the width of one unit (default 1 um), and every unit is one finger. `--rows`
+(default 1) spreads the units over that many rows.
+
 Each command prints its progress and the last line of its signoff run, and exits with 1
 when signoff fails. `--no-signoff` draws the cell without checking it. Bad input (an
 unknown device, a kit that is not installed, a size under the kit's minimum or off the
-5 nm grid, a pattern whose letters do not match `--nf`, negative dummies, `--around` a
-folder without a cell) gives a message and exit code 2, and leaves an earlier output folder
-as it was. The output folder holds:
+5 nm grid, a pattern whose letters do not match `--nf`, negative dummies, a ratio that is
+not two or more whole counts of 1 or more, `--rows` that cannot hold the units, `--around`
+a folder without a cell) gives a one-line message and exit code 2, and leaves an earlier
+output folder as it was. The output folder holds:
 
 | file | contents |
 |---|---|
@@ -98,12 +112,72 @@ Dummy gates and their outer diffusions are tied to the body taps in li. The body
 two columns, one at each side of the rows, joined by metal2 buses above and below the
 array.
 
+### Mirror layout
+
+The mirror is built from equal unit devices of one finger each, and every unit has its gate
+on D0. The units are placed on a grid of `--rows` rows in pairs of places that are
+point-symmetric about the centre of the array, the pairs nearest the centre first, so that
+every net with an even count has its centroid exactly at the centre. A net with an odd
+count puts its odd unit in the centre place, or, where the grid has none, in the pair
+nearest the centre, shared with another odd unit or with the spare place. The rows must
+be equal, with at most one spare place, which takes a dummy gate. The command prints the
+arrangement and the offset of each net's centroid from the centre in um:
+
+| ratio | rows | arrangement (A is D0, B is D1, C is D2) | drawn, between the row-end dummies (d is a dummy gate) |
+|---|---|---|---|
+| 1:4 | 1 | `B B A B B` | `B B d A d B B` |
+| 2:2 | 1 | `B A A B` | `B A A B` |
+| 1:4:2 | 1 | `C B B A B B C` | `C B B d A d B B C` |
+| 1:8 | 2 | row 0 `B B A B B`, row 1 `B B d B B` | row 0 `B B d A d B B`, row 1 `B B d d d B B` |
+
+The units of a row share one diffusion strip. Along a run of units the fingers alternate
+in orientation, and the orientation of each run is chosen so that two neighbours of
+different drain nets share a source. Where no orientation can do that, as on both sides
+of the single A in `B B A B B`, a dummy gate is inserted between them rather than a
+diffusion break, so the poly keeps an even pitch and every unit keeps its neighbours in
+diffusion. The dummy gates go in at mirror-symmetric gaps, which are the same for a row
+and its point-symmetric partner, so they move no centroid, and the fewest that work are
+used. Sources are preferred at the row ends and beside dummy gates. Two different
+drains never face each other across one dummy gate.
+
+The rows are placed and flipped as in the pair. Each row has a D0 rail on its gate side,
+and a B rail outside it when the row holds dummy gates, and rails for S, D0 and every
+output on the other side. The metal1 trunks carry S at both sides of the array, D0 and
+the even outputs on the left and the odd outputs on the right. The D0 trunk joins the
+gate rails to the diode's drain rails, and the B rails end on the tap columns. Dummy gates
+are tied to B, and the row-end dummies and their outer diffusions are tied in li as in
+the pair. The tap columns are joined by contacted tap strips along the top and bottom of
+the array, because the middle of a long row of long gates is more than 15 um from the
+columns (LU.2 and LU.3). `bias_mirror`, for example, is 42 um wide. A pfet mirror sits in
+one n-well that encloses the taps.
+
+| port | net |
+|---|---|
+| `D0` | drain of the diode units, and the gate of every unit |
+| `D1` ... `Dk` | drain of each output, in the order of `--ratio` |
+| `S` | common source |
+| `B` | body, with the taps and every dummy gate |
+
+`benches/mirror_ratio.sp` sinks 10 nA from D0 of `bias_mirror`, holds D1 at half the
+supply with S and B at the supply, and prints `ratio` (the D1 current over the D0
+current) and `diode_v` (the voltage from S to D0). Run it with
+`signoff sim signoff/pulsedrv.toml mirror_ratio --corner tt_27`. The ratio must be within
+5% of 4 on the extracted netlist, which `tests/test_mirror.py` checks.
+
 ## Cells
 
 | cell | schematic | drawn by | area (um2) | wiring (fF) |
 |---|---|---|---|---|
 | `zc_pair` | `cells/zc_pair.spice` | `hosprim pair` | 302.44 | 44.1 |
 | `zc_pair_gr` | `cells/zc_pair_gr.spice` | `hosprim ring` | 381.50 | 44.7 |
+| `bias_mirror` | `cells/bias_mirror.spice` | `hosprim mirror` | 251.58 | 66.9 |
+| `zc_load` | `cells/zc_load.spice` | `hosprim mirror` | 247.87 | 57.2 |
+| `bias` | `cells/bias.spice` | not drawn yet | | |
+| `zc_core` | `cells/zc_core.spice` | not drawn yet | | |
+
+`bias` is the nanoampere reference and `zc_core` the comparator core around `zc_pair` and
+`zc_load`. Their design and the offset figures are in `doc/comparator.rst`. Until they are
+laid out, the offset rows of the specification are simulated on their schematics.
 
 The figures are from `signoff run signoff/pulsedrv.toml -v` on the layouts built by `make`
 at the commit that added this table.
@@ -121,6 +195,7 @@ layout or by hosprim, so LVS compares two independent descriptions.
 | `port_swap` | the GA and GB labels exchanged | lvs of `zc_pair` |
 | `routing_asym` | the body bus above the array only | `make check-symmetry` |
 | `model_parallel` | Co1 and Co2 in parallel in the model's C_L | `make model-check` |
+| `pair_shrink_offset` | device A of `zc_pair` 30% narrower in the schematic | the offset_bound row |
 
 The symmetry figure was compared once with a hand calculation. Under `routing_asym`,
 `signoff extract signoff/pulsedrv.toml zc_pair` followed by `hosprim symmetry` gives DA
@@ -161,6 +236,7 @@ Oscillation benches take their resonator and its start state from `benches/lib/r
 ## Documents
 
 `doc/model.rst` describes the model and its comparison with ngspice.
+`doc/comparator.rst` describes the bias reference and the comparator core with their offset.
 `doc/design_review.rst` keeps the review of the driver's design with the run that covers
 each finding. `doc/review_cases.rst` holds the runs made for the cases of the second
 review.
