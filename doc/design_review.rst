@@ -191,8 +191,8 @@ in "Runs for the review cases".
 Findings of the second review
 -----------------------------
 
-The revised start-up and comparator reference were reviewed once more, and findings 16 to
-20 came from that reading. Findings 13 to 15 are the three cases above.
+Findings 16 to 20 come from the plan's second review, after its start-up and comparator
+reference were revised. Findings 13 to 15 are the three cases above.
 
 .. list-table::
    :header-rows: 1
