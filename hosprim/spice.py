@@ -57,21 +57,28 @@ def ideal_switch_deck(rsw, vpp, ton=constants.T_ON, vsup=constants.VSUP, cycles=
 
 
 def run_ngspice(deck, folder, timeout=TIMEOUT):
-    """Run one deck in batch mode in its own folder, on one thread, and return its output."""
+    """Write one deck into its own folder and run it there."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(deck)
+    return run_deck(folder / "deck.sp", folder, timeout)
+
+
+def run_deck(deck, folder, timeout=TIMEOUT):
+    """Run a deck in batch mode from a run folder, on one thread, and return its output."""
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(deck)
     env = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, stdout=subprocess.PIPE,
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=env, stdout=subprocess.PIPE,
                                 stderr=subprocess.STDOUT, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
-        raise SpiceError(f"ngspice did not finish within {timeout} s in {folder}")
+        raise SpiceError(f"ngspice did not finish within {timeout} s on {deck}")
     (folder / "ngspice.out").write_text(result.stdout)
     if result.returncode != 0:
-        raise SpiceError(f"ngspice exited with {result.returncode} in {folder}; see ngspice.out there")
+        raise SpiceError(f"ngspice exited with {result.returncode} on {deck}; see {folder / 'ngspice.out'}")
     return result.stdout
 
 
@@ -233,17 +240,7 @@ def start_check(folder, deck=START_DECK):
     deck = Path(deck).resolve()
     if not deck.is_file():
         raise SpiceError(f"no start-state deck at {deck}")
-    if shutil.which("ngspice") is None:
-        raise SpiceError("ngspice is not on PATH")
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    try:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=dict(os.environ, OMP_NUM_THREADS="1"),
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise SpiceError(f"ngspice did not finish within {TIMEOUT} s on {deck}")
-    (folder / "ngspice.out").write_text(result.stdout)
-    if result.returncode != 0:
-        raise SpiceError(f"ngspice exited with {result.returncode} on {deck}; see {folder / 'ngspice.out'}")
-    figures = read_measures(result.stdout, START_FIGURES, where=str(folder / "ngspice.out"))
+    text = run_deck(deck, folder)
+    figures = read_measures(text, START_FIGURES, where=str(folder / "ngspice.out"))
     return figures, start_verdict(figures)

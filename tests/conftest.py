@@ -26,3 +26,12 @@ def need_tools(*names):
     missing = [name for name in names if shutil.which(name) is None]
     if missing:
         pytest.fail(f"missing tools: {', '.join(missing)}")
+
+
+def earlier_output(tmp_path, name):
+    """An output folder from an earlier run, which a refused command must leave as it was."""
+    out = tmp_path / "build" / name
+    out.mkdir(parents=True)
+    (out / f"{name}.gds").write_bytes(b"earlier layout")
+    (out / "notes.txt").write_text("kept\n")
+    return out

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import need_tools
+from conftest import earlier_output, need_tools
 
 PAIR = ["pair", "--dev", "nfet_01v8", "--w", "4", "--l", "2", "--nf", "4", "--pattern", "ABBA/BAAB", "--dummies", "1"]
 
@@ -18,11 +18,7 @@ def snapshot(folder):
 
 @pytest.fixture
 def earlier(tmp_path):
-    out = tmp_path / "build" / "zc_pair"
-    out.mkdir(parents=True)
-    (out / "zc_pair.gds").write_bytes(b"earlier layout")
-    (out / "notes.txt").write_text("kept\n")
-    return out
+    return earlier_output(tmp_path, "zc_pair")
 
 
 def replace(args, option, value):

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import ROOT, need_tools
+from conftest import ROOT, earlier_output, need_tools
 from hosprim.mirror import IDLE, MirrorError, arrange, parse_ratio
 from hosprim.netlist import mirror_fingers
 
@@ -120,11 +120,7 @@ def test_schematic_counts_units_of_each_net():
 
 @pytest.fixture
 def earlier(tmp_path):
-    out = tmp_path / "build" / "bias_mirror"
-    out.mkdir(parents=True)
-    (out / "bias_mirror.gds").write_bytes(b"earlier layout")
-    (out / "notes.txt").write_text("kept\n")
-    return out
+    return earlier_output(tmp_path, "bias_mirror")
 
 
 BAD_MIRROR = [
