@@ -70,6 +70,8 @@ def run_deck(deck, folder, timeout=TIMEOUT):
         raise SpiceError("ngspice is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    # resolve the deck first, because ngspice runs from the run folder
+    deck = Path(deck).resolve()
     env = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=env, stdout=subprocess.PIPE,

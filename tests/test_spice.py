@@ -200,3 +200,12 @@ def test_sweep_shoots_again_from_a_poor_guess(tmp_path):
     print("\n".join(lines))
     assert any("shooting again" in line for line in lines)
     assert settled == pytest.approx(swing, rel=0.005)
+
+
+def test_run_folder_given_relative_to_the_project(tmp_path, monkeypatch):
+    # make model-check names its run folders relative to the project's root
+    need_tools("ngspice")
+    monkeypatch.chdir(tmp_path)
+    swing = float(model.sweep([1e3])["vosc_eq4"][0])
+    run = spice.one_run(1e3, swing, "build/relative/start0")
+    assert run.swing == pytest.approx(swing, rel=0.02)
