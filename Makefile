@@ -5,7 +5,7 @@ HOSPRIM = PYTHONPATH=$(CURDIR) $(PYTHON) -m hosprim
 CHECK ?=
 SOURCES = $(wildcard hosprim/*.py hosprim/templates/*)
 
-.PHONY: all layouts check-rings check-symmetry model-check model-sweep start-check resonator-lib signoff test clean
+.PHONY: all layouts check-rings check-symmetry model-check model-sweep start-check resonator-lib lp-check chain-mc signoff test clean
 
 all: layouts
 
@@ -48,10 +48,30 @@ start-check:
 resonator-lib:
 	$(HOSPRIM) model resonator -o benches/lib/resonator.sp
 
+# the low-pass reference with its samples at the peaks, nominal at the six corners; a run that
+# fails leaves a log without figures, which the check counts as a miss of its corner
+lp-check:
+	rm -rf build/lp_check
+	-signoff sim signoff/pulsedrv.toml lp_peak --schematic --out build/lp_check
+	$(HOSPRIM) chain check build/lp_check --bench lp_peak
+
+# Monte Carlo of the comparator's reference, 40 samples at each corner (about 25 minutes on
+# 7 cores): zc_comp as drawn, and zc_lp with its samples at the peaks. A reference that
+# misses its limits exits 1, which is a known miss while the samples come from CLK (see
+# signoff/pending); a run that cannot be read exits 2 and stops the target.
+CORNERS = tt_27 tt_85 ss_27 ss_85 ff_27 ff_85
+chain-mc:
+	for c in $(CORNERS); do \
+	  signoff sim signoff/pulsedrv.toml chain --corner $$c --schematic --samples 40 -j 7 --out build/chain_mc/$$c || exit 2; \
+	  signoff sim signoff/pulsedrv.toml lp_peak --corner $$c --schematic --samples 40 -j 7 --out build/peak_mc/$$c || exit 2; \
+	done
+	$(HOSPRIM) chain summary build/peak_mc --bench lp_peak -o build/peak_mc/summary.md
+	$(HOSPRIM) chain summary build/chain_mc -o build/chain_mc/summary.md; test $$? -le 1
+
 signoff: layouts
 	signoff run signoff/pulsedrv.toml
 
-test: layouts check-rings check-symmetry model-check start-check
+test: layouts check-rings check-symmetry model-check start-check lp-check
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/pulsedrv.toml
 	@echo "signoff/pending:"

@@ -16,16 +16,16 @@ XT4 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 * the tail current, and its length sets the trip of O2 at the balance of O1 (0.2 mV systematic)
 XS2P O2 O1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4
 XS2N O2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
-* stage 3, starved at about eight units
-XS3PL P3 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4
+* stage 3, starved by short limiters (w=2 l=0.5), whose drains add little to O3
+XS3PL P3 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5
 XS3P O3 O2 P3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
 XS3N O3 O2 N3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XS3NL N3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4
-* stage 4 to CLK, starved at about sixteen units
-XS4PL P4 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4
+XS3NL N3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5
+* stage 4 to CLK, starved by short limiters (w=4 l=0.5); a long limiter's drain rides on CLK
+XS4PL P4 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5
 XS4P CLK O3 P4 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5
 XS4N CLK O3 N4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XS4NL N4 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4
+XS4NL N4 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5
 * CLK held low in power-down
 XPDC CLK PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .ends

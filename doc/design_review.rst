@@ -35,7 +35,11 @@ Findings on the design
        with a spread of 0.45 us or less. A chain-delay bench runs at all six corners
        before the timer is laid out. If three recorded attempts cannot meet the budget,
        the DLL is brought forward as a design change.
-     - pending: ``project:bench:chain``, ``pulsedrv:spec:pulse_centre``,
+     - The comparator's share: ``benches/chain.sp`` and ``benches/core_delay.sp`` at the
+       six corners (crossing to CLK 7.5 to 12.0 us, 9.7/11.9 us at ss_27) and five
+       recorded attempts on the comparator page, so the comparator alone misses the
+       budget and the DLL follows: pending ``project:comparator:delay``,
+       ``project:bench:chain``, ``pulsedrv:spec:pulse_centre``,
        ``pulsedrv:spec:pulse_centre_mc``
    * - 2
      - The mismatch of the timer's current ratio k was missing from the centre budget.
@@ -117,7 +121,12 @@ Findings on the design
      - Every gate whose input edge is slower than about 50 ns is current limited from the
        reference, with positive feedback only as an addition. Stages are tapered up to
        the one-shot and CLKOUT.
-     - pending: ``pulsedrv:spec:power``, ``project:bench:chain``
+     - Within the comparator, every gate on a slow edge is starved from the reference
+       (stages 3 and 4 of ``zc_core``, the phase gates of ``zc_comp``), and the charge
+       per cycle is measured by ``benches/chain.sp`` (``signoff sim
+       signoff/pulsedrv.toml chain --schematic``: 253 to 324 fC for the comparator, see
+       the comparator page); the driver's power stays pending:
+       ``pulsedrv:spec:power``, ``project:comparator:power``, ``project:bench:chain``
    * - 11
      - If ``--w`` were the total width, the example pair would have a quarter of the
        intended gate area and twice the offset (3.88 mV instead of 1.94 mV sigma).
@@ -129,8 +138,8 @@ Findings on the design
        ``signoff run`` matches four fingers of w = 4 um on each device. The load
        ``zc_load`` has 32 um2 per device. The offset rows are met on the schematic of
        ``zc_core`` at all six corners (``signoff sim signoff/pulsedrv.toml offset
-       --schematic --samples 40``: sigma 1.48 to 1.67 mV, systematic -0.20 mV, see the
-       comparator page); they stay pending until the layout exists:
+       --corner C --schematic --samples 40``: sigma 1.48 to 1.66 mV, systematic -0.20 mV,
+       see the comparator page); they stay pending until the layout exists:
        ``pulsedrv:spec:offset_sigma``, ``pulsedrv:spec:offset_bound``
    * - 12
      - The CI time had no margin and counted the fault runs wrongly. On two cores the
@@ -209,7 +218,10 @@ reference were revised. Findings 13 to 15 are the three cases above.
      - major
      - A 2 mV line (0.05 us) for the reference error, systematic plus 3 sigma. The
        chain bench drives the whole comparator with the sine and prints ref_err_mv.
-     - pending: ``project:bench:chain``, ``project:cell:comparator``
+     - ``benches/chain.sp`` on ``zc_comp`` and ``benches/lp_peak.sp`` on ``zc_lp``, each at
+       six corners and over 40 samples (``make chain-mc``). ``zc_lp`` meets 2 mV with its
+       samples at the peaks; ``zc_comp``, sampling at the CLK edges, does not: pending
+       ``project:comparator:reference``
    * - 17
      - A pseudo-resistor low-pass cannot hold its time constant over the corners. Its
        conductance spreads 100 to 500 times, and at ff_85 its ripple leads the crossing
@@ -218,7 +230,10 @@ reference were revised. Findings 13 to 15 are the three cases above.
      - The reference is linear and tracks the corners, for example a switched-capacitor
        resistor clocked away from the crossings with tau = (C_LP/C_s) T/2, and tau lies
        between 0.77 and 2 ms at every corner.
-     - pending: ``project:bench:chain``, ``project:cell:comparator``
+     - ``zc_lp`` is such a resistor. With its samples at the peaks its tau is 1.61 to
+       1.69 ms at the six corners (``benches/lp_peak.sp``). Clocked from CLK inside
+       ``zc_comp`` it is 0.74 to 1.18 ms (``benches/chain.sp``): pending
+       ``project:comparator:reference``
    * - 18
      - The startup figure could be met with no oscillation: a runaway, a VDD ramp or a
        floating OSC_DRV reads as a 0.4 V swing, and the start-up amplifier alone swings
@@ -245,5 +260,7 @@ reference were revised. Findings 13 to 15 are the three cases above.
        are timed before layout.
      - pending: ``project:ci_timing``
 
-Findings 10, 16 and 17 and the comparator's share of finding 1 are held by the
-chain bench, which needs ``zc_comp`` and is not written yet.
+Findings 10, 16 and 17 and the comparator's share of finding 1 are held by the chain bench
+``benches/chain.sp`` on ``zc_comp``, by ``benches/lp_peak.sp`` on ``zc_lp`` and by their
+Monte Carlo (``make chain-mc``); finding 11 by the offset runs. The figures are on the
+comparator page.

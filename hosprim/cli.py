@@ -272,3 +272,7 @@ main.add_command(symmetry_command)
 from .model_cli import model_group  # noqa: E402
 
 main.add_command(model_group)
+
+from .chain_cli import chain_group  # noqa: E402
+
+main.add_command(chain_group)

@@ -1,0 +1,118 @@
+comparator part of the chain delay: zc_comp driven by the 0.39 V peak sine at 32.95 kHz
+* The low-pass node LP starts at its periodic steady value, found by shooting: each run
+* starts LP at a value, simulates six cycles and takes the drift per cycle over cycles 2 to 6.
+* A secant step on the drift, held to 30 mV, gives the next start. The search stops when the
+* drift is under 10 uV per cycle or the step under 0.3 mV, after at most eight runs, and
+* prints shoot_runs; a search that does not stop prints no figures. tau_ms follows from the
+* last secant slope. A last run from the steady value measures the delays from the
+* crossings at 4T and 4.5T to CLK's half swing, in a record that ends at 5.5T, and the charge
+* drawn from each supply from 4T to 5T.
+.param lp0={vdd/2}
+Vddb vddb 0 {vdd}
+Vddc vddc 0 {vdd}
+Vpd pd 0 0
+Xbias vbp vbn pd vddb 0 bias
+Vosc osc_in 0 sin({vdd/2} 0.39 32.95k)
+Xdut osc_in clk pd vbp vbn vddc 0 zc_comp
+Cclk clk 0 10f
+.ic v(xdut.lp)={lp0}
+.csparam half={vdd/2}
+.csparam period={1/32.95k}
+
+.control
+let nlast = 0
+let xs = vector(8)
+let fs = vector(8)
+let n = 0
+let done = 0
+let x = half
+while n < 8
+  if done = 0
+    let xs[n] = x
+    alterparam lp0 = $&x
+    reset
+    tran 10n 182.1u 0 50n
+    let t2 = period
+    let t6 = 6*period
+    meas tran lp_first find v(xdut.lp) at=$&t2
+    meas tran lp_last find v(xdut.lp) at=$&t6
+    let dr = (lp_last - lp_first)/5
+    let fs[n] = dr
+    let nlast = n
+    echo "shoot $&n start $&x drift $&dr"
+    destroy all
+    let dr = fs[n]
+    if abs(dr) < 10e-6
+      if n > 0
+        let done = 1
+      end
+    end
+    if done = 0
+      if n = 0
+        let x = x + 0.02
+      else
+        let xa = xs[n-1]
+        let dra = fs[n-1]
+        if dr = dra
+          * equal drifts give no secant: no steady value
+          let n = 8
+          let dra = dr - 1
+        end
+        let step = -dr*(x - xa)/(dr - dra)
+        if abs(step) < 0.3e-3
+          let done = 1
+        end
+        if step > 0.03
+          let step = 0.03
+        end
+        if step < -0.03
+          let step = -0.03
+        end
+        let x = x + step
+      end
+    end
+    let n = n + 1
+  end
+  if done = 1
+    let n = 8
+  end
+end
+* the drift must fall as the start rises, or the node has no stable steady value
+let slope = 0
+if done = 1
+  let slope = (fs[nlast] - fs[nlast - 1])/(xs[nlast] - xs[nlast - 1])
+  if slope > -1e-9
+    let done = 0
+  end
+end
+if done = 1
+  let shoot_runs = nlast + 1
+  let settled = x
+  let ref_err_mv = 1000*(settled - half)
+  let tau_ms = -1000*period/slope
+  alterparam lp0 = $&settled
+  reset
+  tran 10n 167u 0 50n
+  let t_up = 4*period
+  let t_down = 4.5*period
+  let t_end = 5*period
+  meas tran clk_up when v(clk)=half rise=1 from=$&t_up
+  meas tran clk_down when v(clk)=half fall=1 from=$&t_down
+  let delay_up_us = 1e6*(clk_up - t_up)
+  let delay_down_us = 1e6*(clk_down - t_down)
+  meas tran q_comp integ i(vddc) from=$&t_up to=$&t_end
+  meas tran q_ref integ i(vddb) from=$&t_up to=$&t_end
+  let comp_fc = -1e15*q_comp
+  let ref_fc = -1e15*q_ref
+  echo "shoot_runs = $&shoot_runs"
+  echo "delay_up_us = $&delay_up_us"
+  echo "delay_down_us = $&delay_down_us"
+  echo "ref_err_mv = $&ref_err_mv"
+  echo "tau_ms = $&tau_ms"
+  echo "comp_fc = $&comp_fc"
+  echo "ref_fc = $&ref_fc"
+else
+  echo "shooting did not converge in eight runs to a stable steady value"
+end
+.endc
+.end

@@ -11,7 +11,8 @@ The library is proven on `pulsedrv`, the pulsed sustaining driver of a 32 kHz ME
 timekeeping resonator, after "Design of Ultra-Low Power Pulse-Driven MEMS Oscillator"
 (Section III). Its specification is `signoff/pulsedrv.limits.toml`, a locked copy that is
 never edited. So far the comparator's input pair with its guard ring, the comparator's load
-mirror and the bias mirror are built. Everything else of the driver is listed in
+mirror and the bias mirror are built, and the bias reference, the comparator and its
+low-pass reference are schematics. Everything else of the driver is listed in
 `signoff/pending`.
 
 ## Running it
@@ -31,7 +32,8 @@ python3 -m pip install -e ".[test]" && make test
 ```
 
 `make test` runs pytest, the ring check, the symmetry check, the model against ngspice at
-four values of R_SW (`make model-check`), the resonator's start state (`make start-check`)
+four values of R_SW (`make model-check`), the resonator's start state (`make start-check`),
+the low-pass reference with its samples at the peaks at the six corners (`make lp-check`)
 and `signoff run signoff/pulsedrv.toml`, and then prints `signoff/pending`. CI runs the same
 through `.ci/run`.
 
@@ -57,6 +59,7 @@ project today.
 | `hosprim model sweep-rsw` | V_OSC and E_SUP against R_SW from equations (4) to (10), as a table, CSV and PNG; with `--spice`, also in ngspice with ideal switches, compared within 10% |
 | `hosprim model start-check` | runs the resonator's start state with both switches held open |
 | `hosprim model resonator -o FILE` | writes the resonator test load with its start-state source (`benches/lib/resonator.sp`) |
+| `hosprim chain summary FOLDER` | the reference error's mean, sigma and systematic plus 3 sigma, the time constant and the delays over the Monte Carlo runs of the chain bench, against 2 mV and 0.77 to 2 ms; exits 1 on a miss (a sample without a steady value or without figures counts as one) and 2 when a run or its log is missing |
 
 The comparator's input pair is drawn with:
 
@@ -174,10 +177,31 @@ current) and `diode_v` (the voltage from S to D0). Run it with
 | `zc_load` | `cells/zc_load.spice` | `hosprim mirror` | 247.87 | 57.2 |
 | `bias` | `cells/bias.spice` | not drawn yet | | |
 | `zc_core` | `cells/zc_core.spice` | not drawn yet | | |
+| `zc_lp` | `cells/zc_lp.spice` | not drawn yet | | |
+| `zc_comp` | `cells/zc_comp.spice` | not drawn yet | | |
 
 `bias` is the nanoampere reference and `zc_core` the comparator core around `zc_pair` and
-`zc_load`. Their design and the offset figures are in `doc/comparator.rst`. Until they are
-laid out, the offset rows of the specification are simulated on their schematics.
+`zc_load`. `zc_lp` is the switched-capacitor low-pass that gives the comparator its
+reference, and `zc_comp` is the comparator cell: the core, the low-pass, the OSC_IN bias
+and the phases of the low-pass made from CLK. Their design, the offset figures, the delay
+and the reference error are in `doc/comparator.rst`. Until they are laid out, the offset
+rows of the specification are simulated on their schematics.
+
+The comparator's design benches have no row of the specification. `signoff run` runs each
+at the six corners, and `signoff sim signoff/pulsedrv.toml BENCH --schematic` prints what
+it measures:
+
+| bench | cell | prints |
+|---|---|---|
+| `benches/core_delay.sp` | `zc_core` | delay from each crossing of the sine to CLK, core current |
+| `benches/core_step.sp` | `zc_core` | tail current, O1's levels and slope on an input step, for the hand check of the delay |
+| `benches/chain.sp` | `zc_comp` | delays, reference error `ref_err_mv` and time constant `tau_ms` from shooting, charge per cycle |
+| `benches/lp_peak.sp` | `zc_lp` | reference error and time constant with the samples placed from the peaks by ideal phases |
+
+`make chain-mc` runs `chain` and `lp_peak` over 40 mismatch samples at each corner (about
+25 minutes on 7 cores) and writes their tables with
+`hosprim chain summary build/chain_mc` and `hosprim chain summary build/peak_mc --bench lp_peak`.
+It is not part of `make test`.
 
 The figures are from `signoff run signoff/pulsedrv.toml -v` on the layouts built by `make`
 at the commit that added this table.
@@ -196,6 +220,7 @@ layout or by hosprim, so LVS compares two independent descriptions.
 | `routing_asym` | the body bus above the array only | `make check-symmetry` |
 | `model_parallel` | Co1 and Co2 in parallel in the model's C_L | `make model-check` |
 | `pair_shrink_offset` | device A of `zc_pair` 30% narrower in the schematic | the offset_bound row |
+| `lp_phase_swap` | CSA of `zc_lp` shares with LP in the phase in which it tracks OSC_IN | `make lp-check` |
 
 The symmetry figure was compared once with a hand calculation. Under `routing_asym`,
 `signoff extract signoff/pulsedrv.toml zc_pair` followed by `hosprim symmetry` gives DA
@@ -236,7 +261,8 @@ Oscillation benches take their resonator and its start state from `benches/lib/r
 ## Documents
 
 `doc/model.rst` describes the model and its comparison with ngspice.
-`doc/comparator.rst` describes the bias reference and the comparator core with their offset.
+`doc/comparator.rst` describes the bias reference, the comparator core, the low-pass
+reference and the comparator cell, with their offset, delay and reference error.
 `doc/design_review.rst` keeps the review of the driver's design with the run that covers
 each finding. `doc/review_cases.rst` holds the runs made for the cases of the second
 review.
