@@ -1,7 +1,7 @@
 capacitances of the switched-capacitor low-pass, for the hand check of its time constant
 * First every switch is open (PH1 and PH2 low) and 1 nA charges LP for 20 us: C_LP. Then PH2
 * closes CSA's track switch and OSC_IN ramps by 0.2 V in 20 us: C_S from the ramp's current.
-* tau_hand_ms is (T/2) (C_LP + C_S) / C_S, the time constant for one sample each half period.
+* tau_caps_ms is (T/2) (C_LP + C_S) / C_S, the time constant for one sample each half period.
 Vdd vdd 0 {vdd}
 Xbias vbp vbn 0 vdd 0 bias
 Vosc osc_in 0 pwl(0 {vdd/2} 30u {vdd/2} 50u {vdd/2+0.2})
@@ -20,9 +20,9 @@ meas tran lp_b find v(lp) at=22u
 let c_lp_pf = 1e12*1e-9*20e-6/(lp_b - lp_a)
 meas tran i_ramp avg i(vosc) from=35u to=45u
 let c_s_ff = -1e15*i_ramp/(0.2/20e-6)
-let tau_hand_ms = 1000*(period/2)*(c_lp_pf*1e3 + c_s_ff)/c_s_ff
+let tau_caps_ms = 1000*(period/2)*(c_lp_pf*1e3 + c_s_ff)/c_s_ff
 echo "c_lp_pf = $&c_lp_pf"
 echo "c_s_ff = $&c_s_ff"
-echo "tau_hand_ms = $&tau_hand_ms"
+echo "tau_caps_ms = $&tau_caps_ms"
 .endc
 .end

@@ -190,30 +190,30 @@ def core_runs():
     return signoff_figures("core_step"), signoff_figures("core_delay")
 
 
-def test_rising_delay_against_c_dv_over_i(core_runs):
+def delay_against_c_dv_over_i(core_runs, edge):
+    """The sine-driven delay of one edge, and C dV / I on O1 turned into time by steer_delay."""
     step, sine = core_runs
     current = step["i_tail_na"] * 1e-9
     # O1's capacitance from its slope while the pair is fully steered (a second simulation)
-    capacitance = current / (step["slew_up_v_per_us"] * 1e6)
-    swing = step["o1_hi"] - step["trip_up"]
-    predicted = steer_delay(capacitance * swing, current, SLOPE) * 1e6 + step["tail_up_us"]
+    capacitance = current / (step[f"slew_{edge}_v_per_us"] * 1e6)
+    swing = abs(step[f"trip_{edge}"] - (step["o1_hi"] if edge == "up" else step["o1_lo"]))
+    predicted = steer_delay(capacitance * swing, current, SLOPE) * 1e6 + step[f"tail_{edge}_us"]
+    simulated = sine["delay_up_us" if edge == "up" else "delay_down_us"]
     print(f"O1 {capacitance * 1e15:.1f} fF, {swing:.3f} V, {current * 1e9:.2f} nA: "
-          f"predicted {predicted:.2f} us, simulated {sine['delay_up_us']:.2f} us")
-    assert sine["delay_up_us"] == pytest.approx(predicted, rel=0.2)
+          f"predicted {predicted:.2f} us, simulated {simulated:.2f} us")
+    return predicted, simulated
+
+
+def test_rising_delay_against_c_dv_over_i(core_runs):
+    predicted, simulated = delay_against_c_dv_over_i(core_runs, "up")
+    assert simulated == pytest.approx(predicted, rel=0.2)
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: on the falling edge O1 waits for the load mirror's diode "
                    "node (64 um2 of gate) to turn the mirror back on, which C dV / I on O1 leaves out")
 def test_falling_delay_against_c_dv_over_i(core_runs):
-    step, sine = core_runs
-    current = step["i_tail_na"] * 1e-9
-    capacitance = current / (step["slew_dn_v_per_us"] * 1e6)
-    swing = step["trip_dn"] - step["o1_lo"]
-    predicted = steer_delay(capacitance * swing, current, SLOPE) * 1e6 + step["tail_dn_us"]
-    print(f"O1 {capacitance * 1e15:.1f} fF, {swing:.3f} V: predicted {predicted:.2f} us, "
-          f"simulated {sine['delay_down_us']:.2f} us")
-    assert sine["delay_down_us"] == pytest.approx(predicted, rel=0.2)
-
+    predicted, simulated = delay_against_c_dv_over_i(core_runs, "dn")
+    assert simulated == pytest.approx(predicted, rel=0.2)
 
 def peak_output(ref_err=0.1, tau=1.6):
     return f"shoot 0 start 0.9 drift 1e-6\nshoot_runs = 3\nref_err_mv = {ref_err}\ntau_ms = {tau}\n"
@@ -316,7 +316,7 @@ def test_time_constant_against_the_capacitances():
     # a second simulation: C_LP and C_S measured on zc_lp, against tau from the shooting slope
     caps = signoff_figures("lp_caps")
     peak = signoff_figures("lp_peak")
-    print(f"C_LP {caps['c_lp_pf']:.3f} pF, C_S {caps['c_s_ff']:.1f} fF: tau by hand "
-          f"{caps['tau_hand_ms']:.3f} ms, from shooting {peak['tau_ms']:.3f} ms")
+    print(f"C_LP {caps['c_lp_pf']:.3f} pF, C_S {caps['c_s_ff']:.1f} fF: tau from the capacitances "
+          f"{caps['tau_caps_ms']:.3f} ms, from shooting {peak['tau_ms']:.3f} ms")
     assert 5.5 < caps["c_lp_pf"] < 6.7 and 50 < caps["c_s_ff"] < 75
-    assert peak["tau_ms"] == pytest.approx(caps["tau_hand_ms"], rel=0.15)
+    assert peak["tau_ms"] == pytest.approx(caps["tau_caps_ms"], rel=0.15)
