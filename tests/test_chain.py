@@ -7,7 +7,7 @@ import subprocess
 import pytest
 
 from conftest import ROOT, need_tools, run_hosprim
-from hosprim.chain import (CornerSummary, read_chain, steer_delay, summarise_corner,
+from hosprim.chain import (FIGURES, CornerSummary, read_chain, steer_delay, summarise_corner,
                            summary_table)
 from hosprim.spice import SpiceError
 
@@ -320,3 +320,13 @@ def test_time_constant_against_the_capacitances():
           f"{caps['tau_caps_ms']:.3f} ms, from shooting {peak['tau_ms']:.3f} ms")
     assert 5.5 < caps["c_lp_pf"] < 6.7 and 50 < caps["c_s_ff"] < 75
     assert peak["tau_ms"] == pytest.approx(caps["tau_caps_ms"], rel=0.15)
+
+
+def test_chain_bench_gives_its_figures_at_tt():
+    # the comparator cell on the sine: shooting settles and every figure is printed once
+    chain = signoff_figures("chain")
+    figures = {name: chain[name] for name in FIGURES}
+    print(figures)
+    assert 1 <= figures["shoot_runs"] <= 8
+    assert 0 < figures["delay_up_us"] < 15 and 0 < figures["delay_down_us"] < 15
+    assert figures["tau_ms"] > 0 and figures["comp_fc"] > 0 and figures["ref_fc"] > 0

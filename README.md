@@ -187,9 +187,11 @@ and the phases of the low-pass made from CLK. Their design, the offset figures, 
 and the reference error are in `doc/comparator.rst`. Until they are laid out, the offset
 rows of the specification are simulated on their schematics.
 
-The comparator's design benches have no row of the specification. `signoff run` runs each
-at the six corners, and `signoff sim signoff/pulsedrv.toml BENCH --schematic` prints what
-it measures:
+The comparator's design benches have no row of the specification, so `signoff run` lists
+them without running them. `signoff sim signoff/pulsedrv.toml BENCH --schematic` runs one
+at the six corners and prints what it measures; `tests/test_chain.py` runs `chain`,
+`core_step`, `core_delay`, `lp_peak` and `lp_caps` at tt_27, and `make lp-check` runs
+`lp_peak` at all six:
 
 | bench | cell | prints |
 |---|---|---|
