@@ -54,21 +54,21 @@ while n < 8
         let xa = xs[n-1]
         let dra = fs[n-1]
         if dr = dra
-          * equal drifts give no secant: no steady value
+          * equal drifts give no secant, so the search ends without a steady value
           let n = 8
-          let dra = dr - 1
+        else
+          let step = -dr*(x - xa)/(dr - dra)
+          if abs(step) < 0.3e-3
+            let done = 1
+          end
+          if step > 0.03
+            let step = 0.03
+          end
+          if step < -0.03
+            let step = -0.03
+          end
+          let x = x + step
         end
-        let step = -dr*(x - xa)/(dr - dra)
-        if abs(step) < 0.3e-3
-          let done = 1
-        end
-        if step > 0.03
-          let step = 0.03
-        end
-        if step < -0.03
-          let step = -0.03
-        end
-        let x = x + step
       end
     end
     let n = n + 1

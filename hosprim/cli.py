@@ -99,16 +99,42 @@ def main():
     """Matched layout primitives for the SKY130 1.8 V devices."""
 
 
+def device_cell_options(command):
+    """The options that hosprim pair and hosprim mirror share; the help lists them first."""
+    for option in reversed([
+            click.option("--l", "length", type=float, required=True, help="gate length in um"),
+            click.option("--dummies", type=int, default=1, show_default=True, help="dummy fingers at each row end"),
+            click.option("--kit", default=None, help="kit under $PDK_ROOT (default $PDK or sky130A)"),
+            click.option("-o", "--out", required=True, type=click.Path(file_okay=False),
+                         help="output folder; its name is the cell name"),
+            click.option("--no-signoff", is_flag=True, help="draw only, without the signoff DRC, LVS and extraction")]):
+        command = option(command)
+    return click.option("--dev", "device_name", required=True, help="nfet_01v8 or pfet_01v8")(command)
+
+
+def write_device_cell(kind, cell, device, kit_root, out, template, **values):
+    """Draw a cell of one device kind, write its schematic and cell file, then sign it off.
+
+    Returns the (name, layout, schematic) list of the cell for a later check."""
+    name = out.name
+    try:
+        with staged_output(out) as stage:
+            draw(cell, stage, kit_root)
+            (stage / f"{name}.spice").write_text(render(template, name=name, device=device, **values))
+            cells = [(name, f"{name}.gds", f"{name}.spice")]
+            cellfile.write(stage, cell, dict(name=device.name, polarity=device.polarity),
+                           device.body_kind, "B", f"{name}.spice", cells)
+    except MagicError as error:
+        fail(str(error))
+    click.echo(f"{kind} {name}: wrote {out}")
+    return cells
+
+
 @main.command()
-@click.option("--dev", "device_name", required=True, help="nfet_01v8 or pfet_01v8")
+@device_cell_options
 @click.option("--w", "width", type=float, required=True, help="finger width in um")
-@click.option("--l", "length", type=float, required=True, help="gate length in um")
 @click.option("--nf", type=int, required=True, help="fingers of each device")
 @click.option("--pattern", required=True, help="rows of A and B fingers separated by '/', e.g. ABBA/BAAB")
-@click.option("--dummies", type=int, default=1, show_default=True, help="dummy fingers at each row end")
-@click.option("--kit", default=None, help="kit under $PDK_ROOT (default $PDK or sky130A)")
-@click.option("-o", "--out", required=True, type=click.Path(file_okay=False), help="output folder; its name is the cell name")
-@click.option("--no-signoff", is_flag=True, help="draw only, without the signoff DRC, LVS and extraction")
 def pair(device_name, width, length, nf, pattern, dummies, kit, out, no_signoff):
     """Draw a common-centroid matched pair."""
     device, kit_root = check_device(device_name, kit, width, length)
@@ -126,18 +152,8 @@ def pair(device_name, width, length, nf, pattern, dummies, kit, out, no_signoff)
     click.echo(f"pair {name}: {device.name} w={width} l={length}, {nf} fingers each, "
                f"{len(rows)} rows {pattern}, {dummies} dummies at each row end")
     cell = PairGeometry(device, width, length, rows, dummies, name).build()
-    try:
-        with staged_output(out) as stage:
-            draw(cell, stage, kit_root)
-            schematic = render("pair.spice.j2", name=name, device=device, pattern=pattern,
-                               dummies=dummies, fingers=pair_fingers(rows, dummies), w=width, l=length)
-            (stage / f"{name}.spice").write_text(schematic)
-            cells = [(name, f"{name}.gds", f"{name}.spice")]
-            cellfile.write(stage, cell, dict(name=device.name, polarity=device.polarity),
-                           device.body_kind, "B", f"{name}.spice", cells)
-    except MagicError as error:
-        fail(str(error))
-    click.echo(f"pair {name}: wrote {out}")
+    cells = write_device_cell("pair", cell, device, kit_root, out, "pair.spice.j2", pattern=pattern,
+                              dummies=dummies, fingers=pair_fingers(rows, dummies), w=width, l=length)
     signoff_cell(out, cells, not no_signoff)
     if not no_signoff:
         report_symmetry(out / "build" / "signoff" / name / "netlists" / f"{name}.spice")
@@ -156,15 +172,10 @@ def report_symmetry(netlist):
 
 
 @main.command()
-@click.option("--dev", "device_name", required=True, help="nfet_01v8 or pfet_01v8")
+@device_cell_options
 @click.option("--ratio", required=True, help="unit counts, diode first, e.g. 1:4 or 1:4:2")
 @click.option("--w", "width", type=float, default=1.0, show_default=True, help="unit finger width in um")
-@click.option("--l", "length", type=float, required=True, help="gate length in um")
 @click.option("--rows", "row_count", type=int, default=1, show_default=True, help="rows of units")
-@click.option("--dummies", type=int, default=1, show_default=True, help="dummy fingers at each row end")
-@click.option("--kit", default=None, help="kit under $PDK_ROOT (default $PDK or sky130A)")
-@click.option("-o", "--out", required=True, type=click.Path(file_okay=False), help="output folder; its name is the cell name")
-@click.option("--no-signoff", is_flag=True, help="draw only, without the signoff DRC, LVS and extraction")
 def mirror(device_name, ratio, width, length, row_count, dummies, kit, out, no_signoff):
     """Draw a common-centroid current mirror of unit devices."""
     device, kit_root = check_device(device_name, kit, width, length)
@@ -185,19 +196,9 @@ def mirror(device_name, ratio, width, length, row_count, dummies, kit, out, no_s
     geometry = MirrorGeometry(device, width, length, arrangement, dummies, name)
     report_arrangement(arrangement, geometry)
     cell = geometry.build()
-    try:
-        with staged_output(out) as stage:
-            draw(cell, stage, kit_root)
-            schematic = render("mirror.spice.j2", name=name, device=device, ratio=ratio, rows=row_count,
-                               dummies=dummies, ports=cell.ports, fingers=mirror_fingers(arrangement, dummies),
-                               w=width, l=length)
-            (stage / f"{name}.spice").write_text(schematic)
-            cells = [(name, f"{name}.gds", f"{name}.spice")]
-            cellfile.write(stage, cell, dict(name=device.name, polarity=device.polarity),
-                           device.body_kind, "B", f"{name}.spice", cells)
-    except MagicError as error:
-        fail(str(error))
-    click.echo(f"mirror {name}: wrote {out}")
+    cells = write_device_cell("mirror", cell, device, kit_root, out, "mirror.spice.j2", ratio=ratio,
+                              rows=row_count, dummies=dummies, ports=cell.ports,
+                              fingers=mirror_fingers(arrangement, dummies), w=width, l=length)
     signoff_cell(out, cells, not no_signoff)
 
 

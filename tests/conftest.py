@@ -1,5 +1,6 @@
 # Shared test set-up
 
+import hashlib
 import os
 import shutil
 import subprocess
@@ -35,3 +36,26 @@ def earlier_output(tmp_path, name):
     (out / f"{name}.gds").write_bytes(b"earlier layout")
     (out / "notes.txt").write_text("kept\n")
     return out
+
+
+def snapshot(folder):
+    """A hash of every file under folder, to show that a refused command changed nothing."""
+    return {str(p.relative_to(folder)): hashlib.sha256(p.read_bytes()).hexdigest()
+            for p in sorted(Path(folder).rglob("*")) if p.is_file()}
+
+
+def replace(args, option, value):
+    """The arguments with the value after option replaced."""
+    args = list(args)
+    args[args.index(option) + 1] = value
+    return args
+
+
+def device_refusals(args):
+    """Cases that every command drawing nfet_01v8 or pfet_01v8 devices must refuse with exit 2."""
+    return [
+        ("unknown device", replace(args, "--dev", "nfet_g5v0d10v5"), "unknown device 'nfet_g5v0d10v5'"),
+        ("kit not installed", args + ["--kit", "nokit"], "kit 'nokit' is not installed"),
+        ("width under minimum", replace(args, "--w", "0.41"), "under the kit's minimum width of 0.42"),
+        ("length under minimum", replace(args, "--l", "0.14"), "under the kit's minimum length of 0.15"),
+    ]

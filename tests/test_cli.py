@@ -1,19 +1,13 @@
 # Command line: bad input and the full pair and ring runs
 
-import hashlib
 import re
 from pathlib import Path
 
 import pytest
 
-from conftest import earlier_output, need_tools
+from conftest import device_refusals, earlier_output, need_tools, replace, snapshot
 
 PAIR = ["pair", "--dev", "nfet_01v8", "--w", "4", "--l", "2", "--nf", "4", "--pattern", "ABBA/BAAB", "--dummies", "1"]
-
-
-def snapshot(folder):
-    return {str(p.relative_to(folder)): hashlib.sha256(p.read_bytes()).hexdigest()
-            for p in sorted(Path(folder).rglob("*")) if p.is_file()}
 
 
 @pytest.fixture
@@ -21,17 +15,7 @@ def earlier(tmp_path):
     return earlier_output(tmp_path, "zc_pair")
 
 
-def replace(args, option, value):
-    args = list(args)
-    args[args.index(option) + 1] = value
-    return args
-
-
-BAD_PAIR = [
-    ("unknown device", replace(PAIR, "--dev", "nfet_g5v0d10v5"), "unknown device 'nfet_g5v0d10v5'"),
-    ("kit not installed", PAIR + ["--kit", "nokit"], "kit 'nokit' is not installed"),
-    ("width under minimum", replace(PAIR, "--w", "0.41"), "under the kit's minimum width of 0.42"),
-    ("length under minimum", replace(PAIR, "--l", "0.14"), "under the kit's minimum length of 0.15"),
+BAD_PAIR = device_refusals(PAIR) + [
     ("pattern counts", replace(PAIR, "--nf", "3"), "needs 3 of each"),
     ("pattern letter", replace(PAIR, "--pattern", "ABCA/BAAB"), "letter 'C'"),
     ("negative dummies", replace(PAIR, "--dummies", "-1"), "--dummies must be 0 or more"),

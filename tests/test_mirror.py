@@ -1,29 +1,16 @@
 # Current mirror: arrangement, bad input, full runs and the ratio bench
 
-import hashlib
 import re
 import subprocess
 from collections import Counter
-from pathlib import Path
 
 import pytest
 
-from conftest import ROOT, earlier_output, need_tools
+from conftest import ROOT, device_refusals, earlier_output, need_tools, replace, snapshot
 from hosprim.mirror import IDLE, MirrorError, arrange, parse_ratio
 from hosprim.netlist import mirror_fingers
 
 BIAS = ["mirror", "--dev", "pfet_01v8", "--ratio", "1:4", "--w", "1", "--l", "4", "--dummies", "1"]
-
-
-def snapshot(folder):
-    return {str(p.relative_to(folder)): hashlib.sha256(p.read_bytes()).hexdigest()
-            for p in sorted(Path(folder).rglob("*")) if p.is_file()}
-
-
-def replace(args, option, value):
-    args = list(args)
-    args[args.index(option) + 1] = value
-    return args
 
 
 def letters(row):
@@ -123,7 +110,7 @@ def earlier(tmp_path):
     return earlier_output(tmp_path, "bias_mirror")
 
 
-BAD_MIRROR = [
+BAD_MIRROR = device_refusals(BIAS) + [
     ("ratio with a zero", replace(BIAS, "--ratio", "1:0"), "has a zero"),
     ("ratio not whole", replace(BIAS, "--ratio", "1:2.5"), "not a whole number"),
     ("ratio negative", replace(BIAS, "--ratio", "1:-4"), "negative count -4"),
@@ -134,10 +121,6 @@ BAD_MIRROR = [
     ("rows do not divide", BIAS + ["--rows", "4"], "cannot hold 5 units"),
     ("rows do not divide 2:2", replace(BIAS, "--ratio", "2:2") + ["--rows", "3"], "cannot hold 4 units"),
     ("no rows", BIAS + ["--rows", "0"], "--rows must be 1 or more"),
-    ("unknown device", replace(BIAS, "--dev", "nfet_g5v0d10v5"), "unknown device 'nfet_g5v0d10v5'"),
-    ("kit not installed", BIAS + ["--kit", "nokit"], "kit 'nokit' is not installed"),
-    ("width under minimum", replace(BIAS, "--w", "0.41"), "under the kit's minimum width of 0.42"),
-    ("length under minimum", replace(BIAS, "--l", "0.14"), "under the kit's minimum length of 0.15"),
     ("off grid", replace(BIAS, "--l", "4.001"), "grid"),
     ("negative dummies", replace(BIAS, "--dummies", "-1"), "--dummies must be 0 or more"),
 ]
