@@ -35,11 +35,12 @@ Findings on the design
        with a spread of 0.45 us or less. A chain-delay bench runs at all six corners
        before the timer is laid out. If three recorded attempts cannot meet the budget,
        the DLL is brought forward as a design change.
-     - The comparator's share: ``benches/chain.sp`` and ``benches/core_delay.sp`` at the
-       six corners (crossing to CLK 7.5 to 12.0 us, 9.7/11.9 us at ss_27) and five
-       recorded attempts on the comparator page, so the comparator alone misses the
-       budget and the DLL follows: pending ``project:comparator:delay``,
-       ``project:bench:chain``, ``pulsedrv:spec:pulse_centre``,
+     - ``benches/chain.sp`` from OSC_IN through ``zc_comp``, ``qtimer`` and both
+       ``oneshot`` cells at the six corners prints every stage's delay and the pulse
+       centre errors (3.74 to 13.40% of T), and ``benches/core_delay.sp`` the core's.
+       Five attempts on the comparator page and four on the timer attempts page miss
+       the budget, so the DLL follows: pending ``project:comparator:delay``,
+       ``project:timer:centre``, ``project:bench:chain``, ``pulsedrv:spec:pulse_centre``,
        ``pulsedrv:spec:pulse_centre_mc``
    * - 2
      - The mismatch of the timer's current ratio k was missing from the centre budget.
@@ -48,7 +49,11 @@ Findings on the design
      - sigma(k)/k must be 1.3% or less, which takes about 300 um2 of gate per mirror unit.
        The other way is one current source and a ratio of MIM capacitors. The auto-zero
        switch has a half-size dummy, and its remaining charge is budgeted at 0.05 us.
-     - pending: ``project:bench:timer_mc``, ``pulsedrv:spec:pulse_centre_mc``
+     - ``qtimer`` sets k by MIM plates and one source per stage (the choice is argued on
+       the timer page), with half-size dummies on the auto-zero and hold switches.
+       ``benches/timer_mc.sp`` over 20 samples at each corner (``make timer-mc``) gives
+       sigma(k)/k and the pulse centre's 3 sigma: pending ``project:bench:timer_mc``,
+       ``project:timer:az_injection``, ``pulsedrv:spec:pulse_centre_mc``
    * - 3
      - Node initial conditions cannot hold the resonator's motional charge, because the
        operating point shorts Lx and opens Cx. An osc run set up that way starts with a
@@ -125,8 +130,11 @@ Findings on the design
        (stages 3 and 4 of ``zc_core``, the phase gates of ``zc_comp``), and the charge
        per cycle is measured by ``benches/chain.sp`` (``signoff sim
        signoff/pulsedrv.toml chain --schematic``: 253 to 324 fC for the comparator, see
-       the comparator page); the driver's power stays pending:
-       ``pulsedrv:spec:power``, ``project:comparator:power``, ``project:bench:chain``
+       the comparator page). Every gate of ``qtimer`` and every gate of ``oneshot`` on a
+       slow edge is starved too, and the chain bench prints their charge per cycle
+       (18.6 to 28.9 nA and 16.5 to 53.1 nA, see the timer page). The power stays
+       pending: ``pulsedrv:spec:power``, ``project:comparator:power``,
+       ``project:timer:power``, ``project:oneshot:power``
    * - 11
      - If ``--w`` were the total width, the example pair would have a quarter of the
        intended gate area and twice the offset (3.88 mV instead of 1.94 mV sigma).
@@ -250,7 +258,8 @@ reference were revised. Findings 13 to 15 are the three cases above.
      - The threshold is 150 mV or more, and any CLK half period shorter than T/4
        (7.6 us) drops the state to start-up. Lost-oscillation starts at 45 and 90 mV are
        added.
-     - pending: ``pulsedrv:spec:startup``, ``project:cell:timer``
+     - The flag for a half period shorter than T/4 is not built in ``qtimer``: pending
+       ``pulsedrv:spec:startup``, ``project:timer:mode_changes``
    * - 20
      - The CI time table left out the shooting runs and undercounted start-up, about 142
        minutes on one core in all.

@@ -5,8 +5,11 @@ from pathlib import Path
 
 import click
 
+from .centre import PEAK_AFTER, centre_errors, read_wave, worst
 from .chain import BENCHES, CORNERS, check_nominal, summarise_corner, summary_table
 from .spice import SpiceError
+from .timer import summarise_timer, timer_table
+from .units import ValueSyntaxError, parse_value
 
 
 @click.group("chain")
@@ -81,3 +84,110 @@ def check(folder, bench, corners):
         click.echo(f"MISS reference at {', '.join(misses)}")
         sys.exit(1)
     click.echo("PASS reference at every corner")
+
+
+def option_value(text, option):
+    try:
+        return parse_value(text)
+    except ValueSyntaxError as error:
+        click.echo(f"error: {option}: {error}", err=True)
+        sys.exit(2)
+
+
+@chain_group.command("centre")
+@click.argument("wave", type=click.Path(path_type=Path))
+@click.option("--period", required=True, help="oscillation period, such as 30.35u")
+@click.option("--mid", required=True, help="OSC_IN level taken as its zero crossing")
+@click.option("--half", required=True, help="half-swing level of the pulses")
+@click.option("--top", default="v(top)", show_default=True, help="column of the MP1 pulse")
+@click.option("--bot", default="v(bot)", show_default=True, help="column of the MN1 pulse")
+@click.option("--osc", default="v(osc_in)", show_default=True, help="column of OSC_IN")
+@click.option("--from", "start", default="0", show_default=True, help="leave out pulses centred before this time")
+def centre(wave, period, mid, half, top, bot, osc, start):
+    """Error of each pulse centre from its OSC_DRV peak, in percent of the period.
+
+    WAVE is a wrdata file written with wr_singlescale and wr_vecnames. The ideal centre is a
+    quarter period after the last OSC_IN crossing of mid before the pulse, falling for the top
+    pulse and rising for the bottom one. Positive is late. Exits 2 on a bad file or column, an
+    output without pulses or a period that is not positive.
+    """
+    period = option_value(period, "--period")
+    mid = option_value(mid, "--mid")
+    half = option_value(half, "--half")
+    start = option_value(start, "--from")
+    if not period > 0:
+        click.echo(f"error: --period must be positive, not {period:g} s", err=True)
+        sys.exit(2)
+
+    # measure both outputs before printing any
+    outputs = {"top": top, "bot": bot}
+    try:
+        wave_columns = read_wave(wave, [osc, top, bot])
+        found = {role: centre_errors(wave_columns["time"], wave_columns[osc], wave_columns[name], mid, half,
+                                     period, PEAK_AFTER[role], name=name, start=start)
+                 for role, name in outputs.items()}
+    except SpiceError as error:
+        click.echo(f"error: {error}", err=True)
+        sys.exit(2)
+
+    # list the pulses in time order
+    pulses = sorted((when, role, error) for role, result in found.items()
+                    for when, error in zip(result.centres, result.errors))
+    for when, role, error in pulses:
+        click.echo(f"pulse {when:.6e} s {role} {error:+.4f} %")
+    for role, result in found.items():
+        left_out = [f"{count} {why}" for count, why in ((result.cut, "cut by the record's edge"),
+                                                        (result.early, "before --from"),
+                                                        (result.unmatched, "without a crossing before it"))
+                    if count]
+        if left_out:
+            click.echo(f"{role} pulses left out: {', '.join(left_out)}")
+
+    # give the figures
+    worst_of = {role: worst(result.errors) for role, result in found.items()}
+    mean_of = {role: float(result.errors.mean()) for role, result in found.items()}
+    click.echo(f"top_centre_pct = {worst_of['top']:.4f}")
+    click.echo(f"bot_centre_pct = {worst_of['bot']:.4f}")
+    click.echo(f"top_mean_pct = {mean_of['top']:.4f}")
+    click.echo(f"bot_mean_pct = {mean_of['bot']:.4f}")
+    click.echo(f"skew_pct = {mean_of['top'] - mean_of['bot']:.4f}")
+    click.echo(f"centre_err_pct = {abs(worst(worst_of.values())):.4f}")
+
+
+@chain_group.command("timer")
+@click.argument("folder", type=click.Path(path_type=Path))
+@click.option("--samples", type=int, default=20, show_default=True, help="samples expected at each corner")
+@click.option("--corners", default=",".join(CORNERS), show_default=True, help="comma-separated corners")
+@click.option("-o", "out", type=click.Path(path_type=Path), help="also write the table to this file")
+def timer(folder, samples, corners, out):
+    """Ratio and pulse-centre spread of the timer over mismatch, from FOLDER/<corner>/spec/timer_mc.
+
+    FOLDER holds one `signoff sim ... timer_mc --samples N --out FOLDER/<corner>` run for each
+    corner. Exits 1 when a corner's sigma(k)/k is over 1.3%, its pulse centre's 3 sigma over
+    0.15 us, or a sample gave no figures, and 2 when a folder or log is missing or fewer than
+    two samples gave figures.
+    """
+    if samples < 2:
+        click.echo("error: --samples must be 2 or more", err=True)
+        sys.exit(2)
+    names = [c.strip() for c in corners.split(",") if c.strip()]
+    if not names:
+        click.echo("error: --corners names no corner", err=True)
+        sys.exit(2)
+    try:
+        summaries = [summarise_timer(folder, corner, samples) for corner in names]
+    except SpiceError as error:
+        click.echo(f"error: {error}", err=True)
+        sys.exit(2)
+    table, misses = timer_table(summaries)
+    click.echo(table)
+    for s in summaries:
+        for number, message in s.unmeasured:
+            click.echo(f"{s.corner}: sample {number} gave no figures: {message}")
+    if out:
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(table + "\n")
+    if misses:
+        click.echo(f"MISS timer at {', '.join(misses)}")
+        sys.exit(1)
+    click.echo("PASS timer at every corner")

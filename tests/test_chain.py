@@ -9,7 +9,7 @@ import pytest
 from conftest import ROOT, need_tools, run_hosprim
 from hosprim.chain import (FIGURES, CornerSummary, read_chain, steer_delay, summarise_corner,
                            summary_table)
-from hosprim.spice import SpiceError
+from hosprim.spice import SpiceError, read_measures
 
 
 def output(ref_err=0.5, tau=1.2, up=1.0, down=1.1, runs=4, extra=""):
@@ -322,11 +322,28 @@ def test_time_constant_against_the_capacitances():
     assert peak["tau_ms"] == pytest.approx(caps["tau_caps_ms"], rel=0.15)
 
 
+CHAIN_FIGURES = FIGURES + ("timer_top_us", "timer_bot_us", "oneshot_top_us", "oneshot_bot_us",
+                           "ton_top_ns", "ton_bot_ns", "timer_fc", "oneshot_fc", "centre_signed_pct",
+                           "centre_err_pct")
+
+
 def test_chain_bench_gives_its_figures_at_tt():
-    # the comparator cell on the sine: shooting settles and every figure is printed once
-    chain = signoff_figures("chain")
-    figures = {name: chain[name] for name in FIGURES}
+    # the whole chain on the sine: shooting settles and every figure is printed once
+    signoff_figures("chain")
+    run = ROOT / "build" / "test_chain" / "spec" / "chain" / "tt_27"
+    figures = read_measures((run / "run.log").read_text(errors="replace"), CHAIN_FIGURES, where="chain run.log")
     print(figures)
     assert 1 <= figures["shoot_runs"] <= 8
     assert 0 < figures["delay_up_us"] < 15 and 0 < figures["delay_down_us"] < 15
     assert figures["tau_ms"] > 0 and figures["comp_fc"] > 0 and figures["ref_fc"] > 0
+    assert 0 < figures["timer_top_us"] < 15.2 and 0 < figures["timer_bot_us"] < 15.2
+    assert 100 < figures["ton_top_ns"] < 500 and 100 < figures["ton_bot_ns"] < 500
+    assert figures["centre_err_pct"] == pytest.approx(abs(figures["centre_signed_pct"]))
+
+    # the same centre errors from the waveform, by the separate reader of hosprim chain centre
+    result = run_hosprim("chain", "centre", str(run / "chain_wave.txt"), "--period", str(1 / 32.95e3),
+                         "--mid", "0.9", "--half", "0.9", "--from", str(3.5 / 32.95e3))
+    print(result.stdout)
+    assert result.returncode == 0, result.stdout
+    second = read_measures(result.stdout, ("centre_err_pct",), where="hosprim chain centre")
+    assert second["centre_err_pct"] == pytest.approx(figures["centre_err_pct"], abs=0.05)
