@@ -19,7 +19,7 @@ Vosc osc_in 0 sin({vdd/2} 0.39 32.95k)
 Vddt vddt 0 {vdd}
 Vddo vddo 0 {vdd}
 Xdut osc_in clk pd vbp vbn vddc 0 zc_comp
-Xtim clk toptrip bottrip vbp vbn vddt 0 qtimer
+Xtim clk toptrip bottrip short vbp vbn vddt 0 qtimer
 Xtop toptrip top vbp vbn vddo 0 oneshot
 Xbot bottrip bot vbp vbn vddo 0 oneshot
 Ctop top 0 10f

@@ -10,7 +10,7 @@ Vddt vddt 0 {vdd}
 Vddo vddo 0 {vdd}
 Xbias vbp vbn 0 vddb 0 bias
 Vclk clk 0 pulse(0 {vdd} 0 100n 100n {per/2-100n} {per})
-Xtim clk toptrip bottrip vbp vbn vddt 0 qtimer
+Xtim clk toptrip bottrip short vbp vbn vddt 0 qtimer
 Xtop toptrip top vbp vbn vddo 0 oneshot
 Xbot bottrip bot vbp vbn vddo 0 oneshot
 Ctop top 0 10f

@@ -87,7 +87,27 @@ Xqb SET TRIP TRIPB VBP VBN VDD VSS qt_nor2
 Xinv A Y VBP VBN VDD VSS qt_inv
 .ends
 
-.subckt qtimer CLK TOPTRIP BOTTRIP VBP VBN VDD VSS
+* Short half-period check for one phase: a one-unit source charges CF while PH lasts, and
+* the other phase resets it. A latch, open until OTHER rises, keeps whether the
+* ramp crossed the inverter's threshold (about 10 us at tt_27), and FAST is high through
+* OTHER after a PH that was too short for it.
+.subckt qt_short PH OTHER FAST VBP VBN VDD VSS cf=2.3
+XSRC R VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
+XCF R VSS sky130_fd_pr__cap_mim_m3_1 w={cf} l={cf}
+XRST R OTHER VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+* threshold, where the nfet input takes the one-unit pull-up's current (about 0.45 V); the
+* limiters are long because R crosses it slowly
+Xth R RB VBP VBN VDD VSS qt_inv wl=1 ll=4 wn=4
+Xcr RB CROSSED VBP VBN VDD VSS qt_inv
+* latch of the crossing, open while OTHER is low
+Xs RB OTHER SET VBP VBN VDD VSS qt_nor2
+Xr CROSSED OTHER RESET VBP VBN VDD VSS qt_nor2
+Xq RESET QB Q VBP VBN VDD VSS qt_nor2
+Xqb SET Q QB VBP VBN VDD VSS qt_nor2
+Xfast PH Q FAST VBP VBN VDD VSS qt_nor2
+.ends
+
+.subckt qtimer CLK TOPTRIP BOTTRIP SHORT VBP VBN VDD VSS
 * bias lines held to their rails, because some forty limiter gates kick them on every edge
 XDP VBP VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XDN VBN VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
@@ -108,4 +128,15 @@ Xl3 L2 L3 VBP VBN VDD VSS qt_delay
 * stage F charges while CLK is high and times from its falling edge (the bottom peak)
 XR PHL PHH H1 H3 TOPTRIP VBP VBN VDD VSS qt_stage c2=2.25
 XF PHH PHL L1 L3 BOTTRIP VBP VBN VDD VSS qt_stage c2=2.15
+* SHORT is high through a half period that follows one shorter than about 10 us, for the
+* start-up logic (a half period under T/4 must drop the driver back to start-up)
+* start-up logic (a half period under T/4 must drop the driver back to start-up); it runs
+* from its own buffer of CLK, because the phases' heavy loads cannot follow a CLK ten times
+* its rate, and a second load on CLK would slow the comparator's output
+Xfb1 CLK FCLKB VBP VBN VDD VSS qt_inv wl=4 ll=0.5 wn=8
+Xfb2 FCLKB FCLK VBP VBN VDD VSS qt_inv wl=4 ll=0.5 wp=0.84 wn=8
+XSH FCLK FCLKB FASTH VBP VBN VDD VSS qt_short
+XSL FCLKB FCLK FASTL VBP VBN VDD VSS qt_short
+Xany FASTH FASTL ANYB VBP VBN VDD VSS qt_nor2
+Xshort ANYB SHORT VBP VBN VDD VSS qt_inv
 .ends

@@ -37,7 +37,7 @@ Findings on the design
        the DLL is brought forward as a design change.
      - ``benches/chain.sp`` from OSC_IN through ``zc_comp``, ``qtimer`` and both
        ``oneshot`` cells at the six corners prints every stage's delay and the pulse
-       centre errors (3.74 to 13.40% of T), and ``benches/core_delay.sp`` the core's.
+       centre errors (4.09 to 13.46% of T), and ``benches/core_delay.sp`` the core's.
        Five attempts on the comparator page and four on the timer attempts page miss
        the budget, so the DLL follows: pending ``project:comparator:delay``,
        ``project:timer:centre``, ``project:bench:chain``, ``pulsedrv:spec:pulse_centre``,
@@ -132,7 +132,7 @@ Findings on the design
        signoff/pulsedrv.toml chain --schematic``: 253 to 324 fC for the comparator, see
        the comparator page). Every gate of ``qtimer`` and every gate of ``oneshot`` on a
        slow edge is starved too, and the chain bench prints their charge per cycle
-       (18.6 to 28.9 nA and 16.5 to 53.1 nA, see the timer page). The power stays
+       (25.1 to 40.6 nA and 19.6 to 52.7 nA, see the timer page). The power stays
        pending: ``pulsedrv:spec:power``, ``project:comparator:power``,
        ``project:timer:power``, ``project:oneshot:power``
    * - 11
@@ -258,8 +258,10 @@ reference were revised. Findings 13 to 15 are the three cases above.
      - The threshold is 150 mV or more, and any CLK half period shorter than T/4
        (7.6 us) drops the state to start-up. Lost-oscillation starts at 45 and 90 mV are
        added.
-     - The flag for a half period shorter than T/4 is not built in ``qtimer``: pending
-       ``pulsedrv:spec:startup``, ``project:timer:mode_changes``
+     - ``qtimer`` gives SHORT for a half period shorter than about 10 us, and
+       ``benches/timer_modes.sp`` runs it at twice and ten times the CLK rate. It misses at
+       ss_27 (see the timer page), and the start-up logic is not built:
+       pending ``pulsedrv:spec:startup``, ``project:timer:mode_changes``
    * - 20
      - The CI time table left out the shooting runs and undercounted start-up, about 142
        minutes on one core in all.

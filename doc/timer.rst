@@ -7,7 +7,7 @@ by close to the time of the next OSC_DRV peak. Each trip starts a pulse of about
 ``oneshot``. The output for the OSC_DRV top peak will drive MP1 and the one for the bottom
 peak MN1. Both cells are schematics written directly in SPICE in ``cells/``. The chain from
 OSC_IN to the pulses works at every corner, but its pulse centres miss the 3% of T of the
-specification, and the timer and one-shots draw about ten times their power budget. Every
+specification, and the timer and one-shots draw several times their power budget. Every
 miss stands in ``signoff/pending`` and the attempts are in ``doc/timer_attempts.rst``.
 
 Ports
@@ -21,8 +21,10 @@ TOPTRIP      output     ``qtimer``: rises at the trip for the top peak, falls at
                         of CLK high
 BOTTRIP      output     ``qtimer``: rises at the trip for the bottom peak, falls at the
                         end of CLK low
+SHORT        output     ``qtimer``: high through a half period that follows one shorter
+                        than about 10 us, for the start-up logic
 IN           input      ``oneshot``: a rising edge starts the pulse
-OUT          output     ``oneshot``: the pulse, 218 to 358 ns over the corners, into 10 fF
+OUT          output     ``oneshot``: the pulse, 173 to 430 ns over the corners, into 10 fF
 VBP, VBN     input      gate lines from ``bias``
 VDD, VSS     supply     1.8 V and ground
 ===========  =========  ===============================================================
@@ -77,7 +79,7 @@ Timing from the other edge
 
 The plan's k is a little above 2, so that a stage tripping T/(2k) after its own crossing's
 edge lands on the peak a quarter period after that crossing. That needs the chain before
-the timer to take under T/4. The comparator takes 6.6 to 10.9 us from crossing to CLK
+the timer to take under T/4. The comparator takes 6.7 to 11.1 us from crossing to CLK
 (7.6 us is T/4), so a stage timed from its own edge would have to trip before that edge.
 Each stage therefore times from the edge of the crossing before. The top peak comes a
 quarter period after a falling OSC_IN crossing, which is 3T/4 after the rising crossing
@@ -91,27 +93,27 @@ This leaves the trip less than a microsecond or two before the end of the stage'
 phase. With half a microsecond from trip to pulse centre, the margin is d_up - 7.1 us for
 the bottom stage and d_down - 7.1 us for the top one, where d_up and d_down are the
 comparator's delays. A stage that trips late drops its pulse, as the bottom stage did on
-every other cycle at ss_27 in the first attempt. The k of the plan
-comes back, with each stage timed from its own edge, once the chain takes under 1.5 us.
+every other cycle at ss_27 in the first attempt. The k of the plan comes back, with each
+stage timed from its own edge, once the chain takes under 1.5 us.
 
 One-shot
 --------
 
 ``oneshot`` sharpens its input through two starved inverters (limiters of about 25 and
-45 nA), delays it through two more on MIM plates of 0.8 um square, and gives IN and not IN-delayed
-through a static NOR and two plain inverters into 10 fF. The plain gates see edges of a few
-tens of nanoseconds. Its bias lines have their own 77 fF plates.
+45 nA), delays it through two more on MIM plates of 0.8 um square, and gives IN and not
+IN-delayed through a static NOR and two plain inverters into 10 fF. The plain gates see
+edges of a few tens of nanoseconds. Its bias lines have their own 77 fF plates.
 
 Hand check
 ----------
 
 At tt_27 on an ideal CLK (``signoff sim signoff/pulsedrv.toml timer_mc --corner tt_27
---schematic``), the top stage trips 13.08 us after CLK rises and its detector takes
-4.83 us of that. From the drawn plates, C1 = 17.8 fF and C2 = 11.8 fF with the kit's
-2 fF/um2 and 0.19 fF/um, so (T/2)/k plus the detector's delay gives 10.08 + 4.83 =
-14.91 us, 14% above the simulation. ``tests/test_timer.py`` holds the two within 20% for
-both stages. The bench's own k, the charge time of B over the time Z takes to reach the
-comparison point, reads 2.09 for the top stage against 1.50 drawn. Z reaches V1 about 30%
+--schematic``), the top stage trips 13.03 us after CLK rises and its detector takes
+4.79 us of that. From the drawn plates, C1 = 17.8 fF and C2 = 11.8 fF with the kit's
+2 fF/um2 and 0.19 fF/um, so (T/2)/k plus the detector's delay gives 10.08 + 4.79 =
+14.87 us, 14% above the simulation. The bottom stage gives 13.76 us against 12.35 us.
+``tests/test_timer.py`` holds the two within 20% for both stages. The bench's own k, the charge time of B over the time Z takes to reach the
+comparison point, reads 2.08 for the top stage against 1.50 drawn. Z reaches V1 about 30%
 sooner than the plates predict. The cause has not been isolated; charge given to P when it
 is freed is suspected, and at 85 C junction and channel leakage, which lifts the measured k
 to 3.0 to 3.8.
@@ -131,21 +133,26 @@ edge to the trip, and from the trip to the pulse centre.
 corner  comparator     timer          one-shot        T_ON (ns)       centre      centre
         up/down (us)   top/bot (us)   top/bot (us)    top/bot         top (%T)    bot (%T)
 ======  =============  =============  ==============  ==============  ==========  ==========
-tt_27   7.78 / 8.48    12.32 / 12.02  0.51 / 0.53     262 / 287       -7.95       -5.73
-tt_85   7.65 / 9.14    12.29 / 12.28  0.91 / 0.87     230 / 280       -6.45       -1.70
-ss_27   9.03 / 10.59   12.61 / 12.99  0.26 / 0.21     358 / 276       -3.07       +3.74
-ss_85   8.98 / 10.89   13.73 / 13.82  0.65 / 0.42     328 / 267       +2.27       +8.20
-ff_27   6.72 / 7.07    12.72 / 13.08  0.59 / 0.61     218 / 234       -9.77       -8.52
-ff_85   6.64 / 7.71    11.20 / 10.99  0.88 / 0.89     229 / 229       -13.40      -10.58
+tt_27   7.81 / 8.56    12.70 / 13.50  0.52 / 0.52     238 / 260       -8.01       -5.93
+tt_85   7.63 / 9.17    12.18 / 12.10  0.91 / 0.89     260 / 310       -6.85       -2.19
+ss_27   9.12 / 10.67   12.59 / 12.93  0.32 / 0.25     430 / 305       -2.68       +4.09
+ss_85   9.22 / 11.06   13.84 / 13.89  0.66 / 0.45     373 / 380       +3.28       +8.86
+ff_27   6.77 / 7.14    12.76 / 13.08  0.59 / 0.59     260 / 173       -9.43       -7.50
+ff_85   6.70 / 7.78    11.10 / 10.86  0.92 / 0.90     252 / 278       -13.46      -10.81
 ======  =============  =============  ==============  ==============  ==========  ==========
 
+At ss_27 the bench's measure of the top pulse took a rising edge 1.9 us before the trip
+(``ton_top_ns`` reads 2366); the figures in the table for it are read from the same run's
+waveform, where the pulse rises 0.10 us after the trip and lasts 430 ns. The cause in the
+measure has not been found.
+
 The centre columns give the error of largest magnitude over the five cycles of the record
-(positive is late). ``centre_err_pct`` is 7.95, 6.45, 3.74, 8.20, 9.77 and 13.40 at the six
+(positive is late). ``centre_err_pct`` is 8.01, 6.85, 4.09, 8.86, 9.43 and 13.46 at the six
 corners, against 3. Taken over every pulse of the six records, the top pulse's centre
-spreads over 4.75 us and the bottom one's over 5.70 us, against 0.38 us for the whole
-chain in the Budgets table. Most of it is the comparator's delay, which spreads over 2.39 and
-3.82 us, and the detector's, 3.9 to 7.5 us on an ideal CLK. The same run gives the low-pass
-reference an error of 2.4 to 57.6 mV, because it is still sampled at the CLK edges.
+spreads over 5.08 us and the bottom one's over 5.97 us, against 0.38 us for the whole
+chain in the Budgets table. Most of it is the comparator's delay, which spreads over 2.52 and
+3.92 us, and the detector's, 4.0 to 7.5 us on an ideal CLK. The same run gives the low-pass
+reference an error of 3.9 to 64.6 mV, because it is still sampled at the CLK edges.
 
 The centre errors were measured a second time from the bench's waveform by ``hosprim chain
 centre``, which finds each crossing instead of assuming the sine. At tt_27 it gives the
@@ -166,23 +173,23 @@ reach the comparison point. The centre is the pulse centre's delay from its CLK 
 corner  measured  sigma(k)/k (%)      centre 3 sigma (us)   3 sigma      centre mean (us)
                   top / bottom        top / bottom          (% of T)     top / bottom
 ======  ========  ==================  ====================  ===========  ================
-tt_27   19 of 20  14.89 / 16.69       2.692 / 2.609         8.87         13.67 / 13.81
-tt_85   18 of 20  11.78 / 10.03       4.788 / 4.496         15.78        13.49 / 13.90
-ss_27   19 of 20  15.53 / 11.80       3.722 / 4.193         13.82        13.88 / 13.99
-ss_85   14 of 20  9.30 / 6.75         4.084 / 3.485         13.46        14.14 / 14.42
-ff_27   19 of 20  28.36 / 23.50       5.025 / 3.788         16.56        12.60 / 12.60
-ff_85   19 of 20  13.23 / 11.26       4.879 / 4.355         16.08        12.54 / 12.94
+tt_27   19 of 20  14.54 / 16.56       2.793 / 2.582         9.20         13.66 / 13.80
+tt_85   18 of 20  12.13 / 10.13       4.777 / 4.467         15.74        13.40 / 13.79
+ss_27   19 of 20  11.46 / 11.78       3.811 / 3.892         12.82        13.88 / 13.96
+ss_85   13 of 20  9.30 / 7.19         4.156 / 3.148         13.69        13.97 / 14.29
+ff_27   19 of 20  28.23 / 23.54       4.795 / 3.869         15.80        12.68 / 12.61
+ff_85   19 of 20  13.27 / 11.36       4.837 / 4.358         15.94        12.44 / 12.86
 ======  ========  ==================  ====================  ===========  ================
 
 Every corner misses both the 1.3% for sigma(k)/k and the 0.15 us for the timer's mismatch
 at 3 sigma. The samples without figures had a stage that did not trip within its compare
 phase. Sample 11 is among them at every corner. The spread is not the plates' own mismatch,
 about 1.4% for a stage by the kit's model. At tt_27 the detector's delay alone has a sigma
-of 1.31 us over the samples and the top pulse's centre 0.90 us, so most of the spread is
+of 1.26 us over the samples and the top pulse's centre 0.93 us, so most of the spread is
 the detector's. Its delay follows the bias current, which the reference's small devices
 spread by about 20% from sample to sample (sigma of a pfet unit's current in a 30-sample
-scratch run at tt_27, not kept), and the offsets that the switches leave on P and
-D, which count against a slope that also follows that current. The auto-zero's injection
+scratch run at tt_27, not kept), and the offsets that the switches leave on P and D,
+which count against a slope that also follows that current. The auto-zero's injection
 was not measured apart from these.
 
 Power
@@ -195,26 +202,58 @@ table of the design:
 corner  reference    comparator   timer        one-shots
         (nA)         (nA)         (nA)         (nA)
 ======  ===========  ===========  ===========  ============
-tt_27   1.64         9.00         21.4         23.5
-tt_85   1.56         9.86         26.1         35.6
-ss_27   1.43         8.23         18.6         16.5
-ss_85   1.37         8.98         23.0         35.2
-ff_27   1.84         9.81         23.3         26.5
-ff_85   1.75         10.69        28.9         53.1
+tt_27   1.64         9.13         30.2         19.6
+tt_85   1.57         9.99         36.6         35.5
+ss_27   1.44         8.36         25.1         19.6
+ss_85   1.37         9.08         31.4         25.5
+ff_27   1.85         9.99         32.9         26.2
+ff_85   1.76         10.89        40.6         52.7
 ======  ===========  ===========  ===========  ============
 
 The budget is 2 nA for the reference, 4 nA for the comparator's first stage, 1.5 nA for
 the two timing stages, 3.3 nA for the CLK logic and 5 nA for every burst current, the
 one-shots included. The timer's figure holds its two sources (about 1.7 nA), its two
-detectors and some forty starved gates. The crowbar charge of a starved gate on a
-microsecond edge is about its own load charge, so the gate count sets the figure. The
-one-shots spend most of theirs sharpening the latch's microsecond edge.
+detectors, some forty starved gates and the short half-period check (about 8 nA at
+tt_27). The crowbar charge of a starved gate on a microsecond edge is about its own load
+charge, so the gate count sets the figure. The one-shots spend most of theirs sharpening
+the latch's microsecond edge.
 
 Mode changes
 ------------
 
-Clamping when CLK stops, the first pulse after CLK resumes, and the flag for a half period
-shorter than T/4 were not simulated and are not built. By construction a stage whose
-charge phase does not end charges B until the source reaches its compliance near VDD, and
-its compare phase then never trips, so that half period gives no pulse. This has not been
-run.
+A stage whose charge phase does not end, because CLK has stopped, charges B until its
+source reaches its compliance, and its compare phase then cannot trip in time. The first
+half period after CLK resumes gives no pulse from that stage, and the next ones are normal,
+because B is cleared after every trip and Z before every compare phase. SHORT comes from two
+ramps, one for each CLK level, each a one-unit source on a 2.3 um MIM plate reset by the
+other level. A latch keeps whether the ramp crossed the threshold of a starved inverter
+before the level ended. The check runs from its own buffer of CLK, because the timer's
+phases cannot follow a CLK ten times its rate and a second load on CLK slows the
+comparator's output. It adds about 8 nA to the timer at tt_27.
+
+``benches/timer_modes.sp`` runs the timer on ideal clocks at the nominal rate, at twice it
+(a half period of exactly T/4) and at ten times it, and prints the share of the last four
+nominal periods for which SHORT is high. It then stops CLK high from 4T to 7.25T, prints
+the highest voltage of the bottom stage's B during the stop, and gives the time from each
+of the next three falling edges to the bottom trip (-1 where none came). From ``signoff sim
+signoff/pulsedrv.toml timer_modes --schematic``:
+
+======  ========  ========  =========  ===========  ======================
+corner  SHORT 1x  SHORT 2x  SHORT 10x  B in stop    trips after the stop
+        (%)       (%)       (%)        (V)          (us)
+======  ========  ========  =========  ===========  ======================
+tt_27   0.00      99.99     93.73      1.340        -1, 11.25, 11.88
+tt_85   0.00      99.91     99.26      1.410        -1, 12.10, 12.06
+ss_27   100.00    100.00    0.06       1.305        -1, 12.05, 12.29
+ss_85   0.00      99.96     99.50      1.378        -1, 13.30, 13.31
+ff_27   0.00      99.97     100.00     1.373        -1, 10.17, 11.76
+ff_85   0.00      99.87     99.01      1.437        11.00, 11.00, 11.01
+======  ========  ========  =========  ===========  ======================
+
+Through the stop B rests at 1.30 to 1.44 V. The first half period after it gives no bottom
+pulse (at ff_85 it gives one at its normal time), and the next ones come at their normal
+times. SHORT stays low at the nominal rate and is high through nearly all of the doubled and
+tenfold CLK at five corners. At ss_27 it is high at the nominal rate and low at the tenfold
+one, so it misses there. Its threshold is an nfet's gate voltage at a nanoampere on a plate
+of 12 fF, which spreads over the corners by nearly the factor of two between T/4 and T/2.
+A threshold set by a ratio of plates, as the timing stages have, is the next step.

@@ -72,15 +72,16 @@ Attempt 4, kept
 
 B is cleared through two fast gates from the trip until the end of its compare phase, so it
 charges over the whole of its own phase, and C2 is 2.25 and 2.15 um for the ratio of the
-new charge time. The figures are in ``doc/timer.rst``: ``centre_err_pct`` is 3.74 to
-13.40 over the corners. C2 was set on the ideal-CLK bench, where the pulses land 0.8 us
-later than in the chain at tt_27, so this attempt is not centred at tt_27 either.
+new charge time. The check for a short half period (SHORT) was added to it. The figures are
+in ``doc/timer.rst``: ``centre_err_pct`` is 4.09 to 13.46 over the corners. C2 was set on
+the ideal-CLK bench, where the pulses land later than in the chain at tt_27, so this
+attempt is not centred at tt_27 either.
 
 Where the spread comes from
 ---------------------------
 
-Over the corners the comparator's delay spreads by 2.39 us on its rising edge and 3.82 us
-on its falling edge (``doc/comparator.rst``), and the detector takes 3.9 to 7.5 us. Either
+Over the corners the comparator's delay spreads by 2.52 us on its rising edge and 3.92 us
+on its falling edge (``doc/comparator.rst``), and the detector takes 4.0 to 7.5 us. Either
 alone exceeds the 0.38 us for the chain. The detector is slow because D moves at only
 about 30 mV/us at the trip while the inverter runs on 1.7 nA. A faster detector needs more
 current or a steeper Z, and a steeper Z needs a larger V1 or smaller plates. The DLL of

@@ -4,8 +4,8 @@ import math
 
 import pytest
 
-from conftest import run_hosprim
-from hosprim.spice import SpiceError
+from conftest import ROOT, run_hosprim
+from hosprim.spice import SpiceError, read_measures
 from hosprim.timer import (FIGURES, TimerSummary, hand_trip_us, mim_capacitance, read_timer,
                            summarise_timer, timer_table)
 from test_chain import signoff_figures
@@ -143,3 +143,23 @@ def test_trip_time_against_drawn_ratio(timer_run, side):
     print(f"{side}: trip {simulated:.2f} us after its edge, (T/2)/k from the drawn plates plus the "
           f"detector's {detect:.2f} us gives {predicted:.2f} us")
     assert simulated == pytest.approx(predicted, rel=0.2)
+
+
+def test_short_flag_and_stopped_clock_at_tt():
+    signoff_figures("timer_modes")
+    log = ROOT / "build" / "test_timer_modes" / "spec" / "timer_modes" / "tt_27" / "run.log"
+    names = ("short_1x_pct", "short_2x_pct", "short_10x_pct", "b_stop_max_v", "bot_after_stop_0",
+             "bot_after_stop_1", "bot_after_stop_2")
+    modes = read_measures(log.read_text(errors="replace"), names, where=str(log))
+    print(modes)
+    # SHORT stays low at the nominal rate and is high nearly throughout at twice and ten times it
+    assert modes["short_1x_pct"] < 1
+    assert modes["short_2x_pct"] > 90 and modes["short_10x_pct"] > 90
+    # B rests below VDD through the stop; the half period after it gives no pulse or one no
+    # later than its edge's normal trip, and the next ones are normal
+    assert modes["b_stop_max_v"] < 1.8
+    normal = modes["bot_after_stop_2"]
+    assert 0 < normal < 15.17
+    first = modes["bot_after_stop_0"]
+    assert first == -1 or first <= normal + 0.5
+    assert modes["bot_after_stop_1"] == pytest.approx(normal, abs=1.0)

@@ -199,7 +199,7 @@ The design benches have no row of the specification, so `signoff run` lists them
 running them. `signoff sim signoff/pulsedrv.toml BENCH --schematic` runs one
 at the six corners and prints what it measures; `tests/test_chain.py` runs `chain`,
 `core_step`, `core_delay`, `lp_peak` and `lp_caps` at tt_27, `tests/test_timer.py` runs
-`timer_mc` there, and `make lp-check` runs `lp_peak` at all six:
+`timer_mc` and `timer_modes` there, and `make lp-check` runs `lp_peak` at all six:
 
 | bench | cell | prints |
 |---|---|---|
@@ -207,6 +207,7 @@ at the six corners and prints what it measures; `tests/test_chain.py` runs `chai
 | `benches/core_step.sp` | `zc_core` | tail current, O1's levels and slope on an input step, for the hand check of the delay |
 | `benches/chain.sp` | `zc_comp`, `qtimer`, `oneshot` | each stage's delay, reference error `ref_err_mv` and time constant `tau_ms` from shooting, charge per cycle of each block, the centre error of every pulse over five cycles and `centre_err_pct`; it also writes `chain_wave.txt` for `hosprim chain centre` |
 | `benches/timer_mc.sp` | `qtimer`, `oneshot` | each stage's ratio k, trip, detector and pulse-centre delays on an ideal CLK, charge per cycle |
+| `benches/timer_modes.sp` | `qtimer` | SHORT at the nominal, doubled and tenfold CLK rate, and the bottom stage through a CLK stopped high |
 | `benches/lp_peak.sp` | `zc_lp` | reference error and time constant with the samples placed from the peaks by ideal phases |
 
 `make chain-mc` runs `chain` and `lp_peak` over 40 mismatch samples at each corner (about
