@@ -12,6 +12,42 @@ from .timer import summarise_timer, timer_table
 from .units import ValueSyntaxError, parse_value
 
 
+def fail(message):
+    click.echo(f"error: {message}", err=True)
+    sys.exit(2)
+
+
+def corner_names(corners):
+    names = [c.strip() for c in corners.split(",") if c.strip()]
+    if not names:
+        fail("--corners names no corner")
+    return names
+
+
+def report(what, summarise, tabulate, samples, corners, out):
+    """Summarise every corner's samples, print the table and each sample without figures, and exit 1 on a miss."""
+    if samples < 2:
+        fail("--samples must be 2 or more")
+    try:
+        summaries = [summarise(corner) for corner in corner_names(corners)]
+    except SpiceError as error:
+        fail(str(error))
+    table, misses = tabulate(summaries)
+    click.echo(table)
+    for s in summaries:
+        if getattr(s, "unsettled", None):
+            click.echo(f"{s.corner}: no steady value in samples {', '.join(map(str, s.unsettled))}")
+        for number, message in s.unmeasured:
+            click.echo(f"{s.corner}: sample {number} gave no figures: {message}")
+    if out:
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(table + "\n")
+    if misses:
+        click.echo(f"MISS {what} at {', '.join(misses)}")
+        sys.exit(1)
+    click.echo(f"PASS {what} at every corner")
+
+
 @click.group("chain")
 def chain_group():
     """Comparator part of the chain bench."""
@@ -32,32 +68,8 @@ def summary(folder, samples, corners, bench, out):
     or has a sample without a steady value or without figures, and 2 when a sample folder or
     its log is missing or fewer than two samples gave figures.
     """
-    if samples < 2:
-        click.echo("error: --samples must be 2 or more", err=True)
-        sys.exit(2)
-    names = [c.strip() for c in corners.split(",") if c.strip()]
-    if not names:
-        click.echo("error: --corners names no corner", err=True)
-        sys.exit(2)
-    try:
-        summaries = [summarise_corner(folder, corner, samples, bench) for corner in names]
-    except SpiceError as error:
-        click.echo(f"error: {error}", err=True)
-        sys.exit(2)
-    table, misses = summary_table(summaries)
-    click.echo(table)
-    for s in summaries:
-        if s.unsettled:
-            click.echo(f"{s.corner}: no steady value in samples {', '.join(map(str, s.unsettled))}")
-        for number, message in s.unmeasured:
-            click.echo(f"{s.corner}: sample {number} gave no figures: {message}")
-    if out:
-        out.parent.mkdir(parents=True, exist_ok=True)
-        out.write_text(table + "\n")
-    if misses:
-        click.echo(f"MISS reference at {', '.join(misses)}")
-        sys.exit(1)
-    click.echo("PASS reference at every corner")
+    report("reference", lambda corner: summarise_corner(folder, corner, samples, bench), summary_table,
+           samples, corners, out)
 
 
 @chain_group.command("check")
@@ -70,15 +82,10 @@ def check(folder, bench, corners):
     FOLDER is the --out folder of `signoff sim signoff/pulsedrv.toml BENCH --schematic`.
     Exits 1 when a corner misses, a run without figures included, and 2 when a log is missing.
     """
-    names = [c.strip() for c in corners.split(",") if c.strip()]
-    if not names:
-        click.echo("error: --corners names no corner", err=True)
-        sys.exit(2)
     try:
-        table, misses = check_nominal(folder, names, bench)
+        table, misses = check_nominal(folder, corner_names(corners), bench)
     except SpiceError as error:
-        click.echo(f"error: {error}", err=True)
-        sys.exit(2)
+        fail(str(error))
     click.echo(table)
     if misses:
         click.echo(f"MISS reference at {', '.join(misses)}")
@@ -90,8 +97,7 @@ def option_value(text, option):
     try:
         return parse_value(text)
     except ValueSyntaxError as error:
-        click.echo(f"error: {option}: {error}", err=True)
-        sys.exit(2)
+        fail(f"{option}: {error}")
 
 
 @chain_group.command("centre")
@@ -116,8 +122,7 @@ def centre(wave, period, mid, half, top, bot, osc, start):
     half = option_value(half, "--half")
     start = option_value(start, "--from")
     if not period > 0:
-        click.echo(f"error: --period must be positive, not {period:g} s", err=True)
-        sys.exit(2)
+        fail(f"--period must be positive, not {period:g} s")
 
     # measure both outputs before printing any
     outputs = {"top": top, "bot": bot}
@@ -127,8 +132,7 @@ def centre(wave, period, mid, half, top, bot, osc, start):
                                      period, PEAK_AFTER[role], name=name, start=start)
                  for role, name in outputs.items()}
     except SpiceError as error:
-        click.echo(f"error: {error}", err=True)
-        sys.exit(2)
+        fail(str(error))
 
     # list the pulses in time order
     pulses = sorted((when, role, error) for role, result in found.items()
@@ -167,27 +171,4 @@ def timer(folder, samples, corners, out):
     0.15 us, or a sample gave no figures, and 2 when a folder or log is missing or fewer than
     two samples gave figures.
     """
-    if samples < 2:
-        click.echo("error: --samples must be 2 or more", err=True)
-        sys.exit(2)
-    names = [c.strip() for c in corners.split(",") if c.strip()]
-    if not names:
-        click.echo("error: --corners names no corner", err=True)
-        sys.exit(2)
-    try:
-        summaries = [summarise_timer(folder, corner, samples) for corner in names]
-    except SpiceError as error:
-        click.echo(f"error: {error}", err=True)
-        sys.exit(2)
-    table, misses = timer_table(summaries)
-    click.echo(table)
-    for s in summaries:
-        for number, message in s.unmeasured:
-            click.echo(f"{s.corner}: sample {number} gave no figures: {message}")
-    if out:
-        out.parent.mkdir(parents=True, exist_ok=True)
-        out.write_text(table + "\n")
-    if misses:
-        click.echo(f"MISS timer at {', '.join(misses)}")
-        sys.exit(1)
-    click.echo("PASS timer at every corner")
+    report("timer", lambda corner: summarise_timer(folder, corner, samples), timer_table, samples, corners, out)

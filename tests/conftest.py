@@ -38,6 +38,16 @@ def earlier_output(tmp_path, name):
     return out
 
 
+def sample_logs(tmp_path, corner, bench, logs):
+    """A `signoff sim --samples` output folder holding one run.log for each text in logs."""
+    base = tmp_path / corner / "spec" / bench
+    for number, text in enumerate(logs, start=1):
+        run = base / f"{corner}_sample_{number}"
+        run.mkdir(parents=True)
+        (run / "run.log").write_text(text)
+    return tmp_path
+
+
 def snapshot(folder):
     """A hash of every file under folder, to show that a refused command changed nothing."""
     return {str(p.relative_to(folder)): hashlib.sha256(p.read_bytes()).hexdigest()

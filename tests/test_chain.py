@@ -6,7 +6,7 @@ import subprocess
 
 import pytest
 
-from conftest import ROOT, need_tools, run_hosprim
+from conftest import ROOT, need_tools, run_hosprim, sample_logs
 from hosprim.chain import (FIGURES, CornerSummary, read_chain, steer_delay, summarise_corner,
                            summary_table)
 from hosprim.spice import SpiceError, read_measures
@@ -40,12 +40,7 @@ def test_missing_garbled_or_unsettled_output_fails(text, message):
 
 
 def corner_folder(tmp_path, corner, logs):
-    base = tmp_path / corner / "spec" / "chain"
-    for number, text in enumerate(logs, start=1):
-        run = base / f"{corner}_sample_{number}"
-        run.mkdir(parents=True)
-        (run / "run.log").write_text(text)
-    return tmp_path
+    return sample_logs(tmp_path, corner, "chain", logs)
 
 
 @pytest.mark.parametrize("errors", [[1.0, 2.0, 3.0], [3.0, 2.0, 1.0], [2.0, 3.0, 1.0]])

@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from conftest import ROOT, run_hosprim
+from conftest import ROOT, run_hosprim, sample_logs
 from hosprim.spice import SpiceError, read_measures
 from hosprim.timer import (FIGURES, TimerSummary, hand_trip_us, mim_capacitance, read_timer,
                            summarise_timer, timer_table)
@@ -38,12 +38,7 @@ def test_missing_or_garbled_output_fails(text, message):
 
 
 def sample_folder(tmp_path, corner, logs):
-    base = tmp_path / corner / "spec" / "timer_mc"
-    for number, text in enumerate(logs, start=1):
-        run = base / f"{corner}_sample_{number}"
-        run.mkdir(parents=True)
-        (run / "run.log").write_text(text)
-    return tmp_path
+    return sample_logs(tmp_path, corner, "timer_mc", logs)
 
 
 def summary(k_tops, centres_top, k_bots=None, centres_bot=None):
