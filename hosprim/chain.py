@@ -29,6 +29,17 @@ def read_chain(text, where="chain bench output", names=FIGURES):
     return figures
 
 
+def spread(values):
+    """Mean and sample standard deviation."""
+    mean = sum(values) / len(values)
+    return mean, math.sqrt(sum((x - mean) ** 2 for x in values) / (len(values) - 1))
+
+
+def verdict(reasons):
+    """A corner's verdict: it meets, or misses for the reasons given."""
+    return "meets" if not reasons else "misses: " + "; ".join(reasons)
+
+
 @dataclass
 class CornerSummary:
     corner: str
@@ -42,12 +53,11 @@ class CornerSummary:
 
     @property
     def mean(self):
-        return sum(self.ref_err) / len(self.ref_err)
+        return spread(self.ref_err)[0]
 
     @property
     def sigma(self):
-        mean = self.mean
-        return math.sqrt(sum((x - mean) ** 2 for x in self.ref_err) / (len(self.ref_err) - 1))
+        return spread(self.ref_err)[1]
 
     @property
     def worst(self):
@@ -138,12 +148,11 @@ def summary_table(summaries):
             reasons.append(f"error {s.worst:.2f} mV over {REF_ERR_MAX_MV:g}")
         if min(s.tau) < TAU_MIN_MS or max(s.tau) > TAU_MAX_MS:
             reasons.append(f"tau {min(s.tau):.2f} to {max(s.tau):.2f} ms outside {TAU_MIN_MS:g} to {TAU_MAX_MS:g}")
-        verdict = "meets" if not reasons else "misses: " + "; ".join(reasons)
         if reasons:
             misses.append(s.corner)
         lines.append(f"| {s.corner} | {len(s.ref_err)} of {s.samples} | {s.mean:.2f} | {s.sigma:.2f} | "
                      f"{s.worst:.2f} | {min(s.tau):.2f} to {max(s.tau):.2f} | "
-                     f"{span(s.delay_up)} | {span(s.delay_down)} | {verdict} |")
+                     f"{span(s.delay_up)} | {span(s.delay_down)} | {verdict(reasons)} |")
     return "\n".join(lines), misses
 
 
@@ -175,6 +184,5 @@ def check_nominal(folder, corners, bench="lp_peak"):
             reasons.append(f"tau {figures['tau_ms']:.2f} ms outside {TAU_MIN_MS:g} to {TAU_MAX_MS:g}")
         if reasons:
             misses.append(corner)
-        verdict = "meets" if not reasons else "misses: " + "; ".join(reasons)
-        lines.append(f"| {corner} | {figures['ref_err_mv']:.2f} | {figures['tau_ms']:.2f} | {verdict} |")
+        lines.append(f"| {corner} | {figures['ref_err_mv']:.2f} | {figures['tau_ms']:.2f} | {verdict(reasons)} |")
     return "\n".join(lines), misses

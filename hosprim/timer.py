@@ -4,7 +4,7 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .chain import CORNERS, sample_number
+from .chain import sample_number, spread, verdict
 from .spice import SpiceError, read_measures
 
 FIGURES = ("k_top", "k_bot", "timer_top_us", "timer_bot_us", "detect_top_us", "detect_bot_us",
@@ -30,12 +30,6 @@ def read_timer(text, where="timer bench output"):
         if figures[name] <= 0:
             raise SpiceError(f"{where}: {name} {figures[name]:g} is not positive")
     return figures
-
-
-def spread(values):
-    """Mean and sample standard deviation."""
-    mean = sum(values) / len(values)
-    return mean, math.sqrt(sum((x - mean) ** 2 for x in values) / (len(values) - 1))
 
 
 @dataclass
@@ -101,12 +95,11 @@ def timer_table(summaries):
             reasons.append(f"3 sigma {s.worst_centre_3sigma_us:.3f} us over {MISMATCH_3SIGMA_MAX_US:g} us")
         if reasons:
             misses.append(s.corner)
-        verdict = "meets" if not reasons else "misses: " + "; ".join(reasons)
         top_mean, bot_mean = spread(s.column("centre_top_us"))[0], spread(s.column("centre_bot_us"))[0]
         lines.append(f"| {s.corner} | {len(s.runs)} of {s.samples} | {s.k_sigma_pct('top'):.2f} / "
                      f"{s.k_sigma_pct('bot'):.2f} | {s.centre_3sigma_us('top'):.3f} / "
                      f"{s.centre_3sigma_us('bot'):.3f} | {100 * s.worst_centre_3sigma_us / PERIOD_US:.2f} | "
-                     f"{top_mean:.2f} / {bot_mean:.2f} | {verdict} |")
+                     f"{top_mean:.2f} / {bot_mean:.2f} | {verdict(reasons)} |")
     return "\n".join(lines), misses
 
 

@@ -48,6 +48,19 @@ def sample_logs(tmp_path, corner, bench, logs):
     return tmp_path
 
 
+def assert_summary_exits(command, good, bad, word):
+    """A summary command exits 0 on good samples, 1 on samples that miss and 2 on a missing folder."""
+    args = ["--samples", "2", "--corners", "tt_27"]
+    result = run_hosprim("chain", command, str(good), *args)
+    assert result.returncode == 0, result.stdout
+    assert f"PASS {word}" in result.stdout
+    result = run_hosprim("chain", command, str(bad), *args)
+    assert result.returncode == 1, result.stdout
+    assert f"MISS {word} at tt_27" in result.stdout
+    result = run_hosprim("chain", command, str(good.parent / "none"), *args)
+    assert result.returncode == 2, result.stdout
+
+
 def snapshot(folder):
     """A hash of every file under folder, to show that a refused command changed nothing."""
     return {str(p.relative_to(folder)): hashlib.sha256(p.read_bytes()).hexdigest()

@@ -6,7 +6,7 @@ import subprocess
 
 import pytest
 
-from conftest import ROOT, need_tools, run_hosprim, sample_logs
+from conftest import ROOT, assert_summary_exits, need_tools, run_hosprim, sample_logs
 from hosprim.chain import (FIGURES, CornerSummary, read_chain, steer_delay, summarise_corner,
                            summary_table)
 from hosprim.spice import SpiceError, read_measures
@@ -111,15 +111,8 @@ def test_limits_just_past_and_just_inside():
 
 def test_summary_command_exit_status(tmp_path):
     good = corner_folder(tmp_path / "good", "tt_27", [output(ref_err=0.2), output(ref_err=0.4)])
-    result = run_hosprim("chain", "summary", str(good), "--samples", "2", "--corners", "tt_27")
-    assert result.returncode == 0, result.stdout
-    assert "PASS reference" in result.stdout
     bad = corner_folder(tmp_path / "bad", "tt_27", [output(ref_err=2.5), output(ref_err=2.6)])
-    result = run_hosprim("chain", "summary", str(bad), "--samples", "2", "--corners", "tt_27")
-    assert result.returncode == 1, result.stdout
-    assert "MISS reference at tt_27" in result.stdout
-    result = run_hosprim("chain", "summary", str(tmp_path / "none"), "--samples", "2", "--corners", "tt_27")
-    assert result.returncode == 2, result.stdout
+    assert_summary_exits("summary", good, bad, "reference")
 
 
 # The hand estimate: the pair's output current on a ramp is I tanh(S t / 2 n U_T)

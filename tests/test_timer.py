@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from conftest import ROOT, run_hosprim, sample_logs
+from conftest import ROOT, assert_summary_exits, sample_logs
 from hosprim.spice import SpiceError, read_measures
 from hosprim.timer import (FIGURES, TimerSummary, hand_trip_us, mim_capacitance, read_timer,
                            summarise_timer, timer_table)
@@ -101,15 +101,8 @@ def test_missing_sample_or_log_fails(tmp_path):
 
 def test_timer_command_exit_status(tmp_path):
     good = sample_folder(tmp_path / "good", "tt_27", [output(k_top=1.50), output(k_top=1.51)])
-    result = run_hosprim("chain", "timer", str(good), "--samples", "2", "--corners", "tt_27")
-    assert result.returncode == 0, result.stdout
-    assert "PASS timer" in result.stdout
     bad = sample_folder(tmp_path / "bad", "tt_27", [output(k_top=1.4), output(k_top=1.6)])
-    result = run_hosprim("chain", "timer", str(bad), "--samples", "2", "--corners", "tt_27")
-    assert result.returncode == 1, result.stdout
-    assert "MISS timer at tt_27" in result.stdout
-    result = run_hosprim("chain", "timer", str(tmp_path / "none"), "--samples", "2", "--corners", "tt_27")
-    assert result.returncode == 2, result.stdout
+    assert_summary_exits("timer", good, bad, "timer")
 
 
 def test_mim_capacitance():
