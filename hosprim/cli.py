@@ -15,7 +15,7 @@ from .magic import MagicError, run_magic, tcl_script
 from .mirror import IDLE, MirrorError, MirrorGeometry, arrange, letter, net_name, parse_ratio
 from .netlist import mirror_fingers, pair_fingers, render
 from .picture import write_png
-from .pair import PairGeometry, PatternError, parse_pattern
+from .pair import PairGeometry, PatternError, break_points, parse_pattern, pattern_balance
 from .ring import place_ports, ring_cell
 from .ringcheck import check_rings_command
 from .rules import GRID
@@ -135,7 +135,9 @@ def write_device_cell(kind, cell, device, kit_root, out, template, **values):
 @click.option("--w", "width", type=float, required=True, help="finger width in um")
 @click.option("--nf", type=int, required=True, help="fingers of each device")
 @click.option("--pattern", required=True, help="rows of A and B fingers separated by '/', e.g. ABBA/BAAB")
-def pair(device_name, width, length, nf, pattern, dummies, kit, out, no_signoff):
+@click.option("--allow-unequal", is_flag=True,
+              help="keep the cell and exit 0 when the wiring of A and B differs by more than 2%")
+def pair(device_name, width, length, nf, pattern, dummies, kit, out, no_signoff, allow_unequal):
     """Draw a common-centroid matched pair."""
     device, kit_root = check_device(device_name, kit, width, length)
     if nf < 1:
@@ -149,17 +151,47 @@ def pair(device_name, width, length, nf, pattern, dummies, kit, out, no_signoff)
 
     out = Path(out)
     name = out.name
+    row_words = "1 row" if len(rows) == 1 else f"{len(rows)} rows"
     click.echo(f"pair {name}: {device.name} w={width} l={length}, {nf} fingers each, "
-               f"{len(rows)} rows {pattern}, {dummies} dummies at each row end")
-    cell = PairGeometry(device, width, length, rows, dummies, name).build()
+               f"{row_words} {pattern}, {dummies} dumm{'y' if dummies == 1 else 'ies'} at each row end")
+    geometry = PairGeometry(device, width, length, rows, dummies, name)
+    cell = geometry.build()
+    report_pair_layout(rows, dummies, geometry)
     cells = write_device_cell("pair", cell, device, kit_root, out, "pair.spice.j2", pattern=pattern,
                               dummies=dummies, fingers=pair_fingers(rows, dummies), w=width, l=length)
     signoff_cell(out, cells, not no_signoff)
     if not no_signoff:
-        report_symmetry(out / "build" / "signoff" / name / "netlists" / f"{name}.spice")
+        equal = report_symmetry(out / "build" / "signoff" / name / "netlists" / f"{name}.spice")
+        if not equal:
+            if allow_unequal:
+                click.echo(f"pair {name}: kept with unequal wiring (--allow-unequal)")
+            else:
+                click.echo(f"pair {name}: the wiring of A and B is not equal within "
+                           f"{100 * symmetry.TOLERANCE:.0f}%; --allow-unequal keeps such a cell", err=True)
+                sys.exit(1)
+
+
+def report_pair_layout(rows, dummies, geometry):
+    routing = "balanced rails and stubs" if geometry.balanced else "half-turn symmetric"
+    click.echo(f"routing: {routing}")
+    for index, row in enumerate(rows):
+        cuts = break_points(row)
+        if cuts:
+            pieces = [row[start:end] for start, end in zip([0, *cuts], [*cuts, len(row)])]
+            click.echo(f"  row {index}: {row}, diffusion broken as {' | '.join(pieces)}")
+    offsets = ", ".join(f"{letter} {x:+.3f} {y:+.3f}" for letter, (x, y) in geometry.centroids().items())
+    click.echo(f"centroid offsets from the array centre (x y, um): {offsets}")
+
+    # a difference the pattern itself makes, which no routing can remove
+    counts = pattern_balance(rows, dummies)
+    for item, text in (("drains", "drain diffusions"), ("ends", "fingers at a row end")):
+        if counts["A"][item] != counts["B"][item]:
+            click.echo(f"note: the pattern gives A {counts['A'][item]} and B {counts['B'][item]} {text}, "
+                       "so their wiring cannot be equal")
 
 
 def report_symmetry(netlist):
+    """Print the wiring of each pair of nets; True when every pair is equal within the tolerance."""
     try:
         results = symmetry.compare(symmetry.net_capacitance(netlist))
     except symmetry.SymmetryError as error:
@@ -169,6 +201,7 @@ def report_symmetry(netlist):
         click.echo(f"wiring: {result['first']} {result['first_ff']:.2f} fF, {result['second']} "
                    f"{result['second_ff']:.2f} fF, {word} {100 * symmetry.TOLERANCE:.0f}% "
                    f"({100 * result['mismatch']:.2f}%)")
+    return all(result["passed"] for result in results)
 
 
 @main.command()

@@ -3,7 +3,7 @@
 from jinja2 import Environment, PackageLoader, StrictUndefined
 
 from .mirror import IDLE
-from .pair import diffusion_nets
+from .pair import row_nets
 
 _env = Environment(loader=PackageLoader("hosprim", "templates"), undefined=StrictUndefined,
                    keep_trailing_newline=True)
@@ -12,10 +12,13 @@ _env = Environment(loader=PackageLoader("hosprim", "templates"), undefined=Stric
 def pair_fingers(rows, dummies):
     fingers = []
     for index, row in enumerate(rows):
-        nets = ["B"] * dummies + diffusion_nets(row) + ["B"] * dummies
+        nets = ["B"] * dummies + row_nets(row) + ["B"] * dummies
         letters = ["dummy"] * dummies + list(row) + ["dummy"] * dummies
         for position, letter in enumerate(letters):
+            # at a diffusion break the finger on each side has a drain or source of its own
             left, right = nets[position], nets[position + 1]
+            left = left[1] if isinstance(left, tuple) else left
+            right = right[0] if isinstance(right, tuple) else right
             if letter == "dummy":
                 drain = right if left == "B" else left
                 fingers.append(dict(name=f"DUM{index}_{position}", drain=drain, gate="B", source="B"))

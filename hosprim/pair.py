@@ -1,5 +1,7 @@
 # Common-centroid matched pair
 
+from itertools import combinations
+
 from .magic import Cell
 from .rules import rule, snap, snap_up
 
@@ -14,6 +16,10 @@ GATE_CONTACT_GAP = 0.25
 BUS_CLEARANCE = 0.55
 ROW_GAP = 0.40
 TAP_WIDTH = 0.41
+
+# Diffusion beyond the last gate of a strip at a break: the contact with its enclosure, or the
+# extension beyond the gate, whichever is larger
+BREAK_END = max(rule("diff_extend_gate"), rule("licon_to_gate") + rule("licon_size") + rule("diff_enclose_licon"))
 
 
 class PatternError(ValueError):
@@ -33,16 +39,16 @@ def parse_pattern(pattern, nf):
     if count_a != nf or count_b != nf:
         raise PatternError(f"pattern {pattern!r} has {count_a} A and {count_b} B fingers; "
                            f"--nf {nf} needs {nf} of each")
-    for row in rows:
-        diffusion_nets(row)
     return rows
 
 
-def diffusion_nets(row):
+def diffusion_nets(row, source_last=False):
     # A diffusion shared by two different letters must be the common source, so the
     # source/drain parity is chosen to put every A/B boundary on a source. Sources at the
-    # row ends are preferred, which keeps the drains inside.
-    for parity in (0, 1):
+    # row ends are preferred, which keeps the drains inside; a strip right of the row's centre
+    # prefers its source at its right end, so that a symmetric row keeps its mirror image.
+    first = len(row) % 2 if source_last else 0
+    for parity in (first, 1 - first):
         nets = []
         for index in range(len(row) + 1):
             if (index + parity) % 2 == 0:
@@ -56,6 +62,96 @@ def diffusion_nets(row):
             return nets
     raise PatternError(f"row {row!r} cannot share diffusion, because an A/B boundary falls on a drain; "
                        "group the fingers in pairs, as in ABBA")
+
+
+def boundaries(row):
+    return [index for index in range(1, len(row)) if row[index - 1] != row[index]]
+
+
+def shares_diffusion(row, cuts):
+    # every strip between two cuts needs its A/B boundaries on one source/drain parity
+    edges = [0, *sorted(cuts), len(row)]
+    for start, end in zip(edges, edges[1:]):
+        if len({index % 2 for index in boundaries(row) if start < index < end}) > 1:
+            return False
+    return True
+
+
+def break_points(row):
+    """The fewest A/B boundaries at which the row's diffusion must break.
+
+    Of the fewest, a set that is its own mirror image is taken where the row has one, so that a
+    symmetric row stays symmetric."""
+    found = boundaries(row)
+
+    # fewest breaks: cut wherever a boundary disagrees with the parity of its strip
+    cuts, parity = [], None
+    for index in found:
+        if parity is None:
+            parity = index % 2
+        elif index % 2 != parity:
+            cuts.append(index)
+            parity = None
+    if not cuts:
+        return []
+
+    # a mirror-symmetric set of the same size, searched over the left half
+    length = len(row)
+    if set(found) == {length - index for index in found}:
+        left = [index for index in found if 2 * index <= length]
+        for size in range(len(left) + 1):
+            for chosen in combinations(left, size):
+                mirrored = sorted(set(chosen) | {length - index for index in chosen})
+                if len(mirrored) == len(cuts) and shares_diffusion(row, mirrored):
+                    return mirrored
+    return cuts
+
+
+def row_nets(row):
+    """Diffusion nets of a row from left to right, with a (left, right) pair at each break."""
+    cuts = break_points(row)
+    edges = [0, *cuts, len(row)]
+    nets = []
+    for start, end in zip(edges, edges[1:]):
+        strip = diffusion_nets(row[start:end], source_last=start + end > len(row))
+        if nets:
+            nets[-1] = (nets[-1], strip[0])
+            strip = strip[1:]
+        nets.extend(strip)
+    return nets
+
+
+def pattern_balance(rows, dummies):
+    """What the pattern itself gives each device, apart from routing: drain diffusions and the
+    fingers beside a row end. A difference here cannot be routed away."""
+    counts = {"A": {"drains": 0, "ends": 0}, "B": {"drains": 0, "ends": 0}}
+    for row in rows:
+        for net in flat_nets(row_nets(row)):
+            if net.startswith("D"):
+                counts[net[1]]["drains"] += 1
+        counts[row[0]]["ends"] += 1
+        counts[row[-1]]["ends"] += 1
+    return counts
+
+
+def point_symmetric(rows):
+    """True when a half turn with A and B exchanged maps the drawn rows onto themselves."""
+    if len(rows) % 2:
+        return False
+    swap = str.maketrans("AB", "BA")
+    for row, partner in zip(rows, reversed(rows)):
+        if row[::-1].translate(swap) != partner:
+            return False
+        turned = [net[::-1] if isinstance(net, tuple) else net for net in reversed(row_nets(row))]
+        turned = [tuple(n.translate(swap) for n in net) if isinstance(net, tuple) else net.translate(swap)
+                  for net in turned]
+        if turned != row_nets(partner):
+            return False
+    return True
+
+
+def flat_nets(nets):
+    return [net for entry in nets for net in (entry if isinstance(entry, tuple) else (entry,))]
 
 
 class FingerRows:
@@ -93,8 +189,37 @@ class FingerRows:
         half = VIA_DRAWN / 2
         self.box("via1", x - half, y - half, x + half, y + half)
 
+    def row_cuts(self, row):
+        """Gate indices of a drawn row, dummies counted, that a diffusion break comes before."""
+        return []
+
+    def row_places(self, row, x0):
+        """Left edges of the gates, the contacts (x, diffusion index) and the diffusion strips of a row."""
+        l, sd = self.l, self.sd
+        contact = rule("licon_size")
+        near = rule("licon_to_gate") + contact / 2
+        cuts = set(self.row_cuts(row))
+        count = len(row) + 2 * self.dummies
+        gates, contacts, strips = [], [(x0 + sd / 2, 0)], []
+        start, left = x0, x0 + sd
+        for index in range(count):
+            if index in cuts:
+                edge = gates[-1] + l
+                contacts.append((edge + near, index))
+                strips.append((start, edge + BREAK_END))
+                start = edge + BREAK_END + rule("diff_space")
+                left = start + BREAK_END
+                contacts.append((left - near, index))
+            elif index:
+                contacts.append((gates[-1] + l + sd / 2, index))
+                left = gates[-1] + l + sd
+            gates.append(left)
+        contacts.append((gates[-1] + l + sd / 2, count))
+        strips.append((start, gates[-1] + l + sd))
+        return gates, contacts, strips
+
     def row_width(self, row):
-        return (len(row) + 2 * self.dummies) * self.pitch + self.sd
+        return self.row_places(row, 0.0)[2][-1][1]
 
     def place_rows(self):
         width = max(self.row_width(row) for row in self.rows)
@@ -109,23 +234,27 @@ class FingerRows:
             base = index * (self.row_height + ROW_GAP)
             flipped = index % 2 == 1
             y0 = base + (self.gate_extent if flipped else self.sd_extent)
-            x0 = (width - self.row_width(row)) / 2
+            x0 = snap((width - self.row_width(row)) / 2)
             yield index, row, x0, y0, -1 if flipped else 1
 
     def gate_net(self, letter):
         return "G" + letter
 
-    def draw_row(self, row, row_nets, x0, y0, sign, gate_order, sd_order):
-        w, l, sd, pitch, nd = self.w, self.l, self.sd, self.pitch, self.dummies
+    def draw_row(self, row, row_nets, x0, y0, sign, gate_order, sd_order, far_stubs=False, shield=False):
+        """Draw one row. With far_stubs every gate and drain stub runs on to the outermost rail of its
+        side, so that a stub's length does not depend on which rail it ends on. With shield a body
+        rail runs between the gate contacts and the inner gate rail."""
+        w, l, nd = self.w, self.l, self.dummies
         letters = ["dummy"] * nd + list(row) + ["dummy"] * nd
         nets = ["B"] * nd + list(row_nets) + ["B"] * nd
-        count = len(letters)
         contact = rule("licon_size")
         y_bottom, y_top = y0, y0 + w
         gate_edge, sd_edge = (y_top, y_bottom) if sign > 0 else (y_bottom, y_top)
+        gates, contacts, strips = self.row_places(row, x0)
 
-        # diffusion strip
-        self.box(self.diff, x0, y_bottom, x0 + count * pitch + sd, y_top)
+        # diffusion strips, one more after each break
+        for start, end in strips:
+            self.box(self.diff, start, y_bottom, end, y_top)
 
         # bus rails of this row
         gate_rail, sd_rail = {}, {}
@@ -135,6 +264,8 @@ class FingerRows:
             sd_rail[net] = sd_edge - sign * (BUS_CLEARANCE + k * BUS_PITCH)
         for net, y in [*gate_rail.items(), *sd_rail.items()]:
             self.buses.setdefault(net, []).append(y)
+        if shield:
+            self.buses.setdefault("B", []).append(gate_rail[gate_order[0]] - sign * BUS_PITCH)
 
         pc_near = gate_edge + sign * GATE_CONTACT_GAP
         pc_far = pc_near + sign * contact
@@ -145,7 +276,7 @@ class FingerRows:
 
         # gates, their heads and contacts
         for i, letter in enumerate(letters):
-            gx0 = x0 + sd + i * pitch
+            gx0 = gates[i]
             centre = gx0 + l / 2
             half = self.gate_contact / 2
             self.box("poly", gx0, endcap, gx0 + l, head_far)
@@ -167,19 +298,23 @@ class FingerRows:
             ext = rule("m1_enclose_mcon_end")
             self.box("metal1", centre - half - rule("m1_enclose_mcon"), pc_near - sign * ext,
                      centre + half + rule("m1_enclose_mcon"), pc_far + sign * ext)
-            target = gate_rail[self.gate_net(letter)]
+            own = gate_rail[self.gate_net(letter)]
+            target = gate_rail[gate_order[-1]] if far_stubs else own
             self.box("metal1", centre - METAL_WIDTH / 2, pc_near, centre + METAL_WIDTH / 2,
                      target + sign * (VIA_DRAWN / 2 + VIA_METAL_END))
-            self.via(centre, target)
+            self.via(centre, own)
 
         # source, drain and tied diffusions
         end = rule("diff_enclose_licon_end")
         li_end = rule("li_enclose_licon_end")
-        for j in range(count + 1):
-            cx = x0 + j * pitch + sd / 2
+        sides = {}
+        for cx, j in contacts:
             cy0, cy1 = y_bottom + end, y_top - end
             self.box(self.diffc, cx - contact / 2, cy0, cx + contact / 2, cy1)
             net = nets[j]
+            if isinstance(net, tuple):
+                net = net[sides.setdefault(j, 0)]
+                sides[j] += 1
             if net == "B":
                 left_side = j < nd
                 self.box("locali", tap_li_left if left_side else cx - contact / 2, cy0 - li_end,
@@ -189,12 +324,14 @@ class FingerRows:
             self.box("viali", cx - contact / 2, cy0, cx + contact / 2, cy1)
             ext = rule("m1_enclose_mcon_end")
             near = cy1 + ext if sign > 0 else cy0 - ext
-            target = sd_rail[net]
+            own = sd_rail[net]
+            target = sd_rail[sd_order[-1]] if far_stubs and net != "S" else own
             self.box("metal1", cx - METAL_WIDTH / 2, near, cx + METAL_WIDTH / 2,
                      target - sign * (VIA_DRAWN / 2 + VIA_METAL_END))
-            self.via(cx, target)
+            self.via(cx, own)
 
-    def draw_taps(self):
+    def draw_taps(self, span=None):
+        """Tap columns and body buses, with span as the buses' x extent where it is given."""
         contact = rule("licon_size")
         all_rails = [y for ys in self.buses.values() for y in ys]
         # body buses above and below the array, so that both outer rails see the same neighbour
@@ -216,9 +353,9 @@ class FingerRows:
             for y in body_buses:
                 self.via(cx, y)
         reach = VIA_DRAWN / 2 + VIA_METAL_END
+        bus_x0, bus_x1 = span or (centres[0] - reach, centres[1] + reach)
         for y in body_buses:
-            body_bus = self.box("metal2", centres[0] - reach, y - METAL_WIDTH / 2,
-                                centres[1] + reach, y + METAL_WIDTH / 2)
+            body_bus = self.box("metal2", bus_x0, y - METAL_WIDTH / 2, bus_x1, y + METAL_WIDTH / 2)
         tap_label = body_bus
 
         if not self.nmos:
@@ -231,8 +368,9 @@ class FingerRows:
     def trunk_offset(self, k):
         return (METAL_WIDTH / 2 + rule("m1_space") + 0.06 + METAL_WIDTH / 2) + k * BUS_PITCH
 
-    def draw_trunks(self, places):
-        # met1 trunks at the given (net, x), each with a via on every rail of its net
+    def draw_trunks(self, places, spans=None):
+        """met1 trunks at the given (net, x), each with a via on every rail of its net. A trunk runs
+        from its own lowest to its highest rail, or over spans[net] (y0, y1) where that is given."""
         x_min = min(x for _, x in places) - VIA_DRAWN / 2 - VIA_METAL_END
         x_max = max(x for _, x in places) + VIA_DRAWN / 2 + VIA_METAL_END
 
@@ -240,7 +378,8 @@ class FingerRows:
         for net, x in places:
             ys = self.buses[net]
             reach = VIA_DRAWN / 2 + VIA_METAL_END
-            trunks.append(self.box("metal1", x - METAL_WIDTH / 2, min(ys) - reach, x + METAL_WIDTH / 2, max(ys) + reach))
+            y0, y1 = (spans or {}).get(net, (min(ys), max(ys)))
+            trunks.append(self.box("metal1", x - METAL_WIDTH / 2, y0 - reach, x + METAL_WIDTH / 2, y1 + reach))
             for y in ys:
                 self.via(x, y)
 
@@ -253,27 +392,52 @@ class FingerRows:
 
 
 class PairGeometry(FingerRows):
+    def row_cuts(self, row):
+        return [self.dummies + index for index in break_points(row)]
+
     def build(self):
+        # A pattern that a half turn with A and B exchanged maps onto itself is drawn with that
+        # symmetry. Any other pattern is balanced instead: every stub reaches the outermost rail
+        # of its side, the body buses run the full length of the rails, and with an odd row
+        # count the upper bus, which would lie beside one gate rail only, is left out.
+        self.balanced = not point_symmetric(self.rows)
         for index, row, x0, y0, sign in self.place_rows():
             # even rows take A first and odd rows B first, so the two devices get equal wire
             first, second = ("A", "B") if index % 2 == 0 else ("B", "A")
-            self.draw_row(row, diffusion_nets(row), x0, y0, sign,
-                          ["G" + first, "G" + second], ["S", "D" + first, "D" + second])
+            unpaired = self.balanced and index == len(self.rows) - 1 and index % 2 == 0
+            self.draw_row(row, row_nets(row), x0, y0, sign, ["G" + first, "G" + second],
+                          ["S", "D" + first, "D" + second], far_stubs=self.balanced, shield=unpaired)
 
         self.draw_taps_and_trunks()
         return self.cell
 
     def draw_taps_and_trunks(self):
-        centres, tap_label = self.draw_taps()
-
         # trunks: A nets on the left, B nets on the right, at mirrored distances
+        centres = [(x0 + x1) / 2 for x0, x1 in (self.tap_left, self.tap_right)]
         trunk_x = {}
         for k, (left, right) in enumerate((("S", None), ("DA", "DB"), ("GA", "GB"))):
             offset = self.trunk_offset(k)
             trunk_x[left] = centres[0] - offset
             trunk_x["S_right" if right is None else right] = centres[1] + offset
+
+        # balanced: the buses as long as the rails, and the two trunks of a pair of nets over the
+        # same height, so that each trunk lies beside its neighbours for the same length on both sides
+        bus_span = trunk_spans = None
+        if self.balanced:
+            reach = VIA_DRAWN / 2 + VIA_METAL_END
+            bus_span = (min(trunk_x.values()) - reach, max(trunk_x.values()) + reach)
+            trunk_spans = {}
+            for pair in (("S",), ("DA", "DB"), ("GA", "GB")):
+                rails = [y for net in pair for y in self.buses[net]]
+                trunk_spans.update((net, (min(rails), max(rails))) for net in pair)
+        centres, tap_label = self.draw_taps(bus_span)
         places = [("S" if name.startswith("S") else name, x) for name, x in trunk_x.items()]
-        trunks = dict(zip(trunk_x, self.draw_trunks(places)))
+        trunks = dict(zip(trunk_x, self.draw_trunks(places, trunk_spans)))
+
+        # shield rails onto the tap columns
+        for y in self.buses.get("B", []):
+            for x in centres:
+                self.via(x, y)
 
         # port labels on metal, in the order of the schematic's ports
         for port in PORTS:
@@ -282,3 +446,15 @@ class PairGeometry(FingerRows):
             else:
                 self.cell.label(port, "metal1", trunks[port])
         self.cell.ports = list(PORTS)
+
+    def centroids(self):
+        """Centroid of each device's gates from the centre of the array, (x, y) in um."""
+        places = {"A": [], "B": []}
+        for index, row, x0, y0, sign in self.place_rows():
+            gates = self.row_places(row, x0)[0][self.dummies:self.dummies + len(row)]
+            for letter, x in zip(row, gates):
+                places[letter].append((x + self.l / 2, y0 + self.w / 2))
+        every = places["A"] + places["B"]
+        middle = [sum(p[axis] for p in every) / len(every) for axis in (0, 1)]
+        return {letter: tuple(sum(p[axis] for p in points) / len(points) - middle[axis] for axis in (0, 1))
+                for letter, points in places.items()}

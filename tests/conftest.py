@@ -13,7 +13,9 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 def run_hosprim(*args, cwd=None, env=None):
-    env = dict(env or os.environ, PYTHONPATH=str(ROOT))
+    # HOSPRIM_ROOT in env runs the package from another folder, such as a copy with a fault planted
+    env = dict(env or os.environ)
+    env["PYTHONPATH"] = env.pop("HOSPRIM_ROOT", str(ROOT))
     return subprocess.run([sys.executable, "-m", "hosprim", *args], cwd=cwd, env=env,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=900)
 

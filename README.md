@@ -73,8 +73,9 @@ hosprim ring --around build/zc_pair --kind ptap -o build/zc_pair_gr
 `--w` is the width of one finger and `--nf` the fingers of each device, so this pair has
 16 um per device. `--pattern` gives one row per `/`, and over all rows there must be exactly `--nf` A
 fingers and `--nf` B fingers. A diffusion shared by an A and a B finger is always the
-common source, so a row such as `ABAB` cannot share diffusion and is refused; group the
-fingers in pairs, as in `ABBA`. The name of the output folder is the cell name.
+common source, and a row such as `ABBABAAB`, in which an A/B boundary would fall on a drain,
+is drawn with a diffusion break there (see Pair layout). The name of the output folder is the
+cell name.
 
 The bias mirror is drawn with:
 
@@ -88,7 +89,11 @@ reduced, so `2:2` is two diode units and two output units and `1:4:2` has two ou
 (default 1) spreads the units over that many rows.
 
 Each command prints its progress and the last line of its signoff run, and exits with 1
-when signoff fails. `--no-signoff` draws the cell without checking it. Bad input (an
+when signoff fails. `hosprim pair` then compares the extracted wiring of GA with GB and of DA
+with DB, as `hosprim symmetry` does, and also exits with 1, after printing the figures, when
+either pair differs by more than 2%. The cell stays in the output folder in both cases.
+`--allow-unequal` makes such a pair exit with 0; the Makefile never passes it. `--no-signoff`
+draws the cell without checking it. Bad input (an
 unknown device, a kit that is not installed, a size under the kit's minimum or off the
 5 nm grid, a pattern whose letters do not match `--nf`, negative dummies, a ratio that is
 not two or more whole counts of 1 or more, `--rows` that cannot hold the units, `--around`
@@ -111,11 +116,55 @@ and drain straps on the other. Odd rows are flipped, so the gate sides of two ro
 each other. Every row has its own metal2 rails for GA and GB on the gate side and for S, DA
 and DB on the other side. Even rows order the rails A first and odd rows B first, and the
 trunks in metal1 carry the A nets on the left and the B nets on the right at mirrored
-distances. The example pair is therefore unchanged under a turn of 180 degrees with A and B
-exchanged, and its extracted wiring capacitance is equal for GA and GB and for DA and DB.
-Dummy gates and their outer diffusions are tied to the body taps in li. The body taps are
-two columns, one at each side of the rows, joined by metal2 buses above and below the
-array.
+distances. Dummy gates and their outer diffusions are tied to the body taps in li. The body
+taps are two columns, one at each side of the rows, joined by metal2 buses above and below
+the array.
+
+A pattern that a turn of 180 degrees with A and B exchanged maps onto itself, such as the
+example `ABBA/BAAB`, is drawn with that symmetry, so its extracted wiring is equal for GA
+and GB and for DA and DB. Every other pattern, every odd row count among them, is drawn
+balanced instead:
+
+- Every gate stub and every drain stub runs on to the outermost rail of its side, with its
+  via on the rail of its own net, so that a stub is as long for B as for A.
+- The trunks of DA and DB run over the same height, and so do those of GA and GB, so that
+  each trunk lies beside its neighbours for the same length on both sides.
+- The body buses run the full length of the rails. The outer drain rail of the bottom row
+  then has the bus beside it, as the inner drain rail has the S rail.
+- With an odd row count the last row's gate rails face the upper bus, so a body rail runs
+  between that row's gate contacts and its inner gate rail, and each of the two gate rails has
+  one body neighbour.
+
+The command prints which of the two routings it drew. The wiring of the row-count tests
+(`tests/test_cli.py`, w 1, l 0.5, one dummy at each row end), from the extraction of
+`hosprim pair` at the commit that added this table:
+
+| rows | pattern | nfet GA / GB (fF) | nfet DA / DB (fF) | pfet GA / GB (fF) | pfet DA / DB (fF) |
+|---|---|---|---|---|---|
+| 1 | `ABBABAAB` | 5.52 / 5.52 (0.09%) | 5.11 / 5.09 (0.40%) | 5.54 / 5.53 (0.10%) | 5.15 / 5.13 (0.40%) |
+| 2 | `ABBA/BAAB` | 5.99 / 5.99 (0.00%) | 7.34 / 7.34 (0.00%) | 6.01 / 6.01 (0.00%) | 7.39 / 7.39 (0.00%) |
+| 3 | `ABBA/BAAB/AB` | 10.53 / 10.53 (0.07%) | 11.17 / 11.15 (0.14%) | 10.55 / 10.56 (0.06%) | 11.24 / 11.22 (0.14%) |
+| 4 | `ABBA/BAAB/ABBA/BAAB` | 13.41 / 13.41 (0.00%) | 15.52 / 15.52 (0.00%) | 13.44 / 13.44 (0.00%) | 15.63 / 15.63 (0.00%) |
+
+Some patterns cannot have equal wiring however they are routed, because the pattern itself
+gives A and B different numbers of drain diffusions or of fingers beside a row end. `ABBA` on
+one row is the common case: DA has the two outer drain diffusions and DB the one in the
+middle, and both A fingers sit beside the row-end dummies. In the same tests, drawn with w 4
+and l 2, it reads GA 7.71 fF against GB 7.53 fF (2.36%) and DA 6.47 fF against DB 5.38 fF
+(16.91%). The command prints a note naming each such difference before it draws, and exits
+with 1 after signoff. `ABBABAAB` gives both devices the same on one row.
+
+Where an A/B boundary would fall on a drain, the diffusion is broken at that boundary. The
+strip on each side ends 0.265 um beyond its last gate, which holds the contact with its
+enclosure and the diffusion's extension beyond the gate, and the next strip starts the kit's
+0.27 um diffusion spacing away. A break is 0.80 um from gate to gate, where a shared source
+is 0.28 um at L of 0.25 um or more. A dummy gate tied off in its place would be up to
+0.02 um narrower for L from 0.205 to 0.235 um, but in the middle of a row its tie needs a
+body rail on the gate side, so the break is always drawn. The fewest breaks are drawn, and
+of these a set that is its own mirror image wherever the row has one, so that the breaks of a
+symmetric row move neither centroid. The command prints each broken row, as in
+`row 0: ABBABAAB, diffusion broken as ABBA | BAAB`, and the centroid of each device's gates
+from the centre of the array.
 
 ### Mirror layout
 
