@@ -156,7 +156,7 @@ def pair(device_name, width, length, nf, pattern, dummies, kit, out, no_signoff,
                f"{row_words} {pattern}, {dummies} dumm{'y' if dummies == 1 else 'ies'} at each row end")
     geometry = PairGeometry(device, width, length, rows, dummies, name)
     cell = geometry.build()
-    report_pair_layout(rows, dummies, geometry)
+    report_pair_layout(rows, geometry)
     cells = write_device_cell("pair", cell, device, kit_root, out, "pair.spice.j2", pattern=pattern,
                               dummies=dummies, fingers=pair_fingers(rows, dummies), w=width, l=length)
     signoff_cell(out, cells, not no_signoff)
@@ -167,11 +167,12 @@ def pair(device_name, width, length, nf, pattern, dummies, kit, out, no_signoff,
                 click.echo(f"pair {name}: kept with unequal wiring (--allow-unequal)")
             else:
                 click.echo(f"pair {name}: the wiring of A and B is not equal within "
-                           f"{100 * symmetry.TOLERANCE:.0f}%; --allow-unequal keeps such a cell", err=True)
+                           f"{100 * symmetry.TOLERANCE:.0f}%; the cell is left in {out}, and --allow-unequal "
+                           "accepts it with exit 0", err=True)
                 sys.exit(1)
 
 
-def report_pair_layout(rows, dummies, geometry):
+def report_pair_layout(rows, geometry):
     routing = "balanced rails and stubs" if geometry.balanced else "half-turn symmetric"
     click.echo(f"routing: {routing}")
     for index, row in enumerate(rows):
@@ -183,11 +184,11 @@ def report_pair_layout(rows, dummies, geometry):
     click.echo(f"centroid offsets from the array centre (x y, um): {offsets}")
 
     # a difference the pattern itself makes, which no routing can remove
-    counts = pattern_balance(rows, dummies)
+    counts = pattern_balance(rows)
     for item, text in (("drains", "drain diffusions"), ("ends", "fingers at a row end")):
         if counts["A"][item] != counts["B"][item]:
             click.echo(f"note: the pattern gives A {counts['A'][item]} and B {counts['B'][item]} {text}, "
-                       "so their wiring cannot be equal")
+                       "which no routing balances")
 
 
 def report_symmetry(netlist):

@@ -5,8 +5,7 @@ from dataclasses import dataclass
 from itertools import combinations, permutations
 from math import ceil
 
-from .pair import ROW_GAP, TAP_WIDTH, FingerRows
-from .rules import rule
+from .pair import ROW_GAP, FingerRows
 
 # Interior dummy gate, held off through a B rail on the gate side
 IDLE = "idle"
@@ -300,16 +299,3 @@ class MirrorGeometry(FingerRows):
                 self.cell.label(port, "metal1", trunks[port])
         self.cell.ports = self.ports
         return self.cell
-
-    def draw_tap_strips(self, centres):
-        # Join the tap columns with contacted strips along the bottom and top of the array,
-        # because a long row of long gates puts its middle beyond the 15 um latch-up reach
-        # (LU.2, LU.3) of the columns alone.
-        contact = rule("licon_size")
-        li_end = rule("li_enclose_licon_end")
-        for y0 in (self.tap_span[0], self.tap_span[1] - TAP_WIDTH):
-            cy = y0 + TAP_WIDTH / 2
-            self.box(self.tap, self.tap_left[0], y0, self.tap_right[1], y0 + TAP_WIDTH)
-            self.box(self.tapc, centres[0] - contact / 2, cy - contact / 2, centres[1] + contact / 2, cy + contact / 2)
-            self.box("locali", centres[0] - contact / 2 - li_end, cy - contact / 2,
-                     centres[1] + contact / 2 + li_end, cy + contact / 2)

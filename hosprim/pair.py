@@ -17,6 +17,10 @@ BUS_CLEARANCE = 0.55
 ROW_GAP = 0.40
 TAP_WIDTH = 0.41
 
+# Farthest a diffusion may lie from a tap of the other kind, as the kit's DRC deck checks it
+# (LU.2, LU.3)
+LATCHUP_REACH = 15.0
+
 # Diffusion beyond the last gate of a strip at a break: the contact with its enclosure, or the
 # extension beyond the gate, whichever is larger
 BREAK_END = max(rule("diff_extend_gate"), rule("licon_to_gate") + rule("licon_size") + rule("diff_enclose_licon"))
@@ -99,7 +103,7 @@ def break_points(row):
     length = len(row)
     if set(found) == {length - index for index in found}:
         left = [index for index in found if 2 * index <= length]
-        for size in range(len(left) + 1):
+        for size in sorted({len(cuts) // 2, (len(cuts) + 1) // 2}):
             for chosen in combinations(left, size):
                 mirrored = sorted(set(chosen) | {length - index for index in chosen})
                 if len(mirrored) == len(cuts) and shares_diffusion(row, mirrored):
@@ -121,7 +125,7 @@ def row_nets(row):
     return nets
 
 
-def pattern_balance(rows, dummies):
+def pattern_balance(rows):
     """What the pattern itself gives each device, apart from routing: drain diffusions and the
     fingers beside a row end. A difference here cannot be routed away."""
     counts = {"A": {"drains": 0, "ends": 0}, "B": {"drains": 0, "ends": 0}}
@@ -134,18 +138,25 @@ def pattern_balance(rows, dummies):
     return counts
 
 
+def turned_nets(row):
+    """Diffusion nets of a row after a half turn with A and B exchanged."""
+    swap = {"DA": "DB", "DB": "DA"}
+    turned = []
+    for entry in reversed(row_nets(row)):
+        if isinstance(entry, tuple):
+            turned.append(tuple(swap.get(net, net) for net in reversed(entry)))
+        else:
+            turned.append(swap.get(entry, entry))
+    return turned
+
+
 def point_symmetric(rows):
     """True when a half turn with A and B exchanged maps the drawn rows onto themselves."""
     if len(rows) % 2:
         return False
     swap = str.maketrans("AB", "BA")
     for row, partner in zip(rows, reversed(rows)):
-        if row[::-1].translate(swap) != partner:
-            return False
-        turned = [net[::-1] if isinstance(net, tuple) else net for net in reversed(row_nets(row))]
-        turned = [tuple(n.translate(swap) for n in net) if isinstance(net, tuple) else net.translate(swap)
-                  for net in turned]
-        if turned != row_nets(partner):
+        if row[::-1].translate(swap) != partner or turned_nets(row) != row_nets(partner):
             return False
     return True
 
@@ -365,6 +376,19 @@ class FingerRows:
         self.tap_span = (tap_y0, tap_y1)
         return centres, tap_label
 
+    def draw_tap_strips(self, centres):
+        # Join the tap columns with contacted strips along the bottom and top of the array,
+        # because a long row of long gates puts its middle beyond the 15 um latch-up reach
+        # (LU.2, LU.3) of the columns alone.
+        contact = rule("licon_size")
+        li_end = rule("li_enclose_licon_end")
+        for y0 in (self.tap_span[0], self.tap_span[1] - TAP_WIDTH):
+            cy = y0 + TAP_WIDTH / 2
+            self.box(self.tap, self.tap_left[0], y0, self.tap_right[1], y0 + TAP_WIDTH)
+            self.box(self.tapc, centres[0] - contact / 2, cy - contact / 2, centres[1] + contact / 2, cy + contact / 2)
+            self.box("locali", centres[0] - contact / 2 - li_end, cy - contact / 2,
+                     centres[1] + contact / 2 + li_end, cy + contact / 2)
+
     def trunk_offset(self, k):
         return (METAL_WIDTH / 2 + rule("m1_space") + 0.06 + METAL_WIDTH / 2) + k * BUS_PITCH
 
@@ -431,6 +455,11 @@ class PairGeometry(FingerRows):
                 rails = [y for net in pair for y in self.buses[net]]
                 trunk_spans.update((net, (min(rails), max(rails))) for net in pair)
         centres, tap_label = self.draw_taps(bus_span)
+
+        # tap strips along the array where the middle of a row lies beyond the columns' reach, less
+        # a micrometre for where the check measures from
+        if (self.tap_right[0] - self.tap_left[1]) / 2 > LATCHUP_REACH - 1.0:
+            self.draw_tap_strips(centres)
         places = [("S" if name.startswith("S") else name, x) for name, x in trunk_x.items()]
         trunks = dict(zip(trunk_x, self.draw_trunks(places, trunk_spans)))
 

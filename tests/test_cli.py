@@ -137,6 +137,9 @@ def test_pfet_pair_in_an_ntap_ring(tmp_path, hosprim):
 # diffusion break in its middle
 ROW_COUNTS = {1: ("4", "ABBABAAB"), 2: ("4", "ABBA/BAAB"), 3: ("5", "ABBA/BAAB/AB"), 4: ("8", "ABBA/BAAB/ABBA/BAAB")}
 DEVICES = ("nfet_01v8", "pfet_01v8")
+
+# about 78 um long at L of 4 um, so its middle lies beyond the latch-up reach of the tap columns
+LONG_ROW = "ABBABAABABBABAAB"
 SIZES = ["--w", "1", "--l", "0.5", "--dummies", "1"]
 
 
@@ -166,6 +169,11 @@ def row_counts(tmp_path_factory):
             name = f"{device[:4]}_{rows}"
             (root / name).mkdir()
             jobs.append((name, pair_args(device, nf, pattern, "-o", f"build/{name}"), root / name, None))
+    for device in DEVICES:
+        name = f"{device[:4]}_long"
+        (root / name).mkdir()
+        jobs.append((name, ["pair", "--dev", device, "--w", "1", "--l", "4", "--nf", "8", "--pattern", LONG_ROW,
+                            "--dummies", "1", "-o", f"build/{name}"], root / name, None))
     (root / "abba").mkdir()
     jobs.append(("abba", ["pair", "--dev", "nfet_01v8", "--w", "4", "--l", "2", "--nf", "2", "--pattern", "ABBA",
                           "--dummies", "1", "-o", "build/abba"], root / "abba", None))
@@ -210,6 +218,15 @@ def test_one_row_pair_is_drawn_with_a_diffusion_break(row_counts):
         assert "row 0: ABBABAAB, diffusion broken as ABBA | BAAB" in result.stdout
         assert "centroid offsets from the array centre (x y, um): A +0.000 +0.000, B +0.000 +0.000" in result.stdout
         assert (root / f"{device[:4]}_1" / "build" / f"{device[:4]}_1" / f"{device[:4]}_1.png").is_file()
+
+
+@pytest.mark.parametrize("device", DEVICES)
+def test_long_row_is_clean_with_tap_strips(row_counts, device):
+    _, results = row_counts
+    result = results[f"{device[:4]}_long"]
+    print(result.stdout)
+    assert result.returncode == 0
+    assert "3 passed" in result.stdout and "NOT equal" not in result.stdout
 
 
 def test_unequal_pattern_exits_1_and_names_the_cause(row_counts):
@@ -257,7 +274,7 @@ def test_unequal_wiring_exits_1_with_the_figures(unequal):
     print(result.stdout)
     assert result.returncode == 1
     assert "wiring: DA" in result.stdout and "NOT equal within 2%" in result.stdout
-    assert "--allow-unequal keeps such a cell" in result.stdout
+    assert "--allow-unequal accepts it with exit 0" in result.stdout
     assert (root / "strict" / "build" / "zc_pair" / "zc_pair.gds").is_file()
 
 

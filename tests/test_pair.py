@@ -115,12 +115,25 @@ def test_balanced_gate_stubs_have_one_length():
     assert len({round(s.y1 - s.y0, 3) for s in drains}) == 1
 
 
+def tap_strips(cell, tap):
+    return [s for s in cell.shapes if s.layer == tap and s.x1 - s.x0 > s.y1 - s.y0]
+
+
+def test_tap_strips_only_where_a_row_outreaches_the_columns():
+    dev = find_device("nfet_01v8")
+    assert tap_strips(PairGeometry(dev, 4.0, 2.0, ["ABBA", "BAAB"], 1, "p").build(), "psd") == []
+    geometry = PairGeometry(dev, 1.0, 4.0, ["ABBABAABABBABAAB"], 1, "p")
+    strips = tap_strips(geometry.build(), "psd")
+    assert (geometry.tap_right[0] - geometry.tap_left[1]) / 2 > 15.0
+    assert len(strips) == 2
+
+
 def test_pattern_balance_counts_drains_and_row_ends():
-    counts = pattern_balance(["ABBA"], 1)
+    counts = pattern_balance(["ABBA"])
     assert counts["A"] == {"drains": 2, "ends": 2} and counts["B"] == {"drains": 1, "ends": 0}
-    counts = pattern_balance(["ABBA", "BAAB", "AB"], 1)
+    counts = pattern_balance(["ABBA", "BAAB", "AB"])
     assert counts["A"] == counts["B"] == {"drains": 4, "ends": 3}
-    counts = pattern_balance(["ABBABAAB"], 1)
+    counts = pattern_balance(["ABBABAAB"])
     assert counts["A"] == counts["B"] == {"drains": 3, "ends": 1}
 
 

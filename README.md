@@ -50,7 +50,7 @@ project today.
 
 | command | does |
 |---|---|
-| `hosprim pair` | draws two matched devices in rows of fingers following a pattern, with dummies at every row end and body taps, and checks the cell with signoff |
+| `hosprim pair` | draws two matched devices in rows of fingers following a pattern, with dummies at every row end and body taps, checks the cell with signoff, and exits 1 unless the extracted wiring of A and B is equal within 2% |
 | `hosprim mirror` | draws a current mirror as equal unit devices in a common-centroid arrangement computed from the ratio, with dummies at every row end and body taps, and checks the cell with signoff |
 | `hosprim ring` | draws a closed, contacted ptap or ntap guard ring around an existing cell, as a new cell that holds it |
 | `hosprim check-rings DEFINITION GDS` | fails unless every instance that the block definition marks is enclosed by a closed, contacted ring of its kind |
@@ -118,7 +118,11 @@ and DB on the other side. Even rows order the rails A first and odd rows B first
 trunks in metal1 carry the A nets on the left and the B nets on the right at mirrored
 distances. Dummy gates and their outer diffusions are tied to the body taps in li. The body
 taps are two columns, one at each side of the rows, joined by metal2 buses above and below
-the array.
+the array. Where the middle of a row lies more than 14 um from the columns, contacted tap
+strips also join them along the bottom and top of the array, as in the mirror, because the
+kit's DRC wants every diffusion within 15 um of a tap of the other kind (LU.2, LU.3). Drawn
+without them, a row of sixteen fingers at L of 4 um (`ABBAABBAABBAABBA`, about 78 um long)
+failed LU.2 at eleven places.
 
 A pattern that a turn of 180 degrees with A and B exchanged maps onto itself, such as the
 example `ABBA/BAAB`, is drawn with that symmetry, so its extracted wiring is equal for GA
@@ -146,13 +150,13 @@ The command prints which of the two routings it drew. The wiring of the row-coun
 | 3 | `ABBA/BAAB/AB` | 10.53 / 10.53 (0.07%) | 11.17 / 11.15 (0.14%) | 10.55 / 10.56 (0.06%) | 11.24 / 11.22 (0.14%) |
 | 4 | `ABBA/BAAB/ABBA/BAAB` | 13.41 / 13.41 (0.00%) | 15.52 / 15.52 (0.00%) | 13.44 / 13.44 (0.00%) | 15.63 / 15.63 (0.00%) |
 
-Some patterns cannot have equal wiring however they are routed, because the pattern itself
-gives A and B different numbers of drain diffusions or of fingers beside a row end. `ABBA` on
-one row is the common case: DA has the two outer drain diffusions and DB the one in the
-middle, and both A fingers sit beside the row-end dummies. In the same tests, drawn with w 4
-and l 2, it reads GA 7.71 fF against GB 7.53 fF (2.36%) and DA 6.47 fF against DB 5.38 fF
-(16.91%). The command prints a note naming each such difference before it draws, and exits
-with 1 after signoff. `ABBABAAB` gives both devices the same on one row.
+Some patterns give A and B different numbers of drain diffusions or of fingers beside a row
+end, and no routing balances that. `ABBA` on one row is the common case: DA has the two outer
+drain diffusions and DB the one in the middle, and both A fingers sit beside the row-end
+dummies. In the same tests, drawn with w 4 and l 2, it reads GA 7.71 fF against GB 7.53 fF
+(2.36%) and DA 6.47 fF against DB 5.38 fF (16.91%), so the command exits with 1. The command
+prints a note naming each such difference before it draws, and the wiring check after
+signoff then sets the exit status. `ABBABAAB` gives both devices the same on one row.
 
 Where an A/B boundary would fall on a drain, the diffusion is broken at that boundary. The
 strip on each side ends 0.265 um beyond its last gate, which holds the contact with its
