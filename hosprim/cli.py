@@ -136,7 +136,7 @@ def write_device_cell(kind, cell, device, kit_root, out, template, **values):
 @click.option("--nf", type=int, required=True, help="fingers of each device")
 @click.option("--pattern", required=True, help="rows of A and B fingers separated by '/', e.g. ABBA/BAAB")
 @click.option("--allow-unequal", is_flag=True,
-              help="keep the cell and exit 0 when the wiring of A and B differs by more than 2%")
+              help="exit 0 when the wiring of A and B differs by more than 2% (the cell is kept either way)")
 def pair(device_name, width, length, nf, pattern, dummies, kit, out, no_signoff, allow_unequal):
     """Draw a common-centroid matched pair."""
     device, kit_root = check_device(device_name, kit, width, length)

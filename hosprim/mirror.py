@@ -275,11 +275,6 @@ class MirrorGeometry(FingerRows):
         centres, tap_label = self.draw_taps()
         self.draw_tap_strips(centres)
 
-        # idle gate rails straight onto the tap columns
-        for y in self.buses.get("B", []):
-            for x in centres:
-                self.via(x, y)
-
         # trunks: S on both sides, then the diode and even outputs left and odd outputs right
         places = [("S", centres[0] - self.trunk_offset(0)), ("S", centres[1] + self.trunk_offset(0))]
         drains = self.sd_order[1:]

@@ -342,7 +342,8 @@ class FingerRows:
             self.via(cx, own)
 
     def draw_taps(self, span=None):
-        """Tap columns and body buses, with span as the buses' x extent where it is given."""
+        """Tap columns and body buses, with span as the buses' x extent where it is given. Body rails
+        among the rows (shields, idle gate rails) get a via on each tap column."""
         contact = rule("licon_size")
         all_rails = [y for ys in self.buses.values() for y in ys]
         # body buses above and below the array, so that both outer rails see the same neighbour
@@ -361,7 +362,7 @@ class FingerRows:
             self.box("locali", cx - contact / 2, tap_y0 + tap_end - 0.08, cx + contact / 2, tap_y1 - tap_end + 0.08)
             self.box("viali", cx - contact / 2, tap_y0 + tap_end, cx + contact / 2, tap_y1 - tap_end)
             self.box("metal1", cx - METAL_WIDTH / 2, tap_y0 + tap_end - 0.06, cx + METAL_WIDTH / 2, tap_y1 - tap_end + 0.06)
-            for y in body_buses:
+            for y in body_buses + self.buses.get("B", []):
                 self.via(cx, y)
         reach = VIA_DRAWN / 2 + VIA_METAL_END
         bus_x0, bus_x1 = span or (centres[0] - reach, centres[1] + reach)
@@ -423,7 +424,8 @@ class PairGeometry(FingerRows):
         # A pattern that a half turn with A and B exchanged maps onto itself is drawn with that
         # symmetry. Any other pattern is balanced instead: every stub reaches the outermost rail
         # of its side, the body buses run the full length of the rails, and with an odd row
-        # count the upper bus, which would lie beside one gate rail only, is left out.
+        # count the unpaired last row gets a body shield under its gate rails, so that each gate
+        # rail has one body neighbour as the upper bus gives the outer one.
         self.balanced = not point_symmetric(self.rows)
         for index, row, x0, y0, sign in self.place_rows():
             # even rows take A first and odd rows B first, so the two devices get equal wire
@@ -463,10 +465,6 @@ class PairGeometry(FingerRows):
         places = [("S" if name.startswith("S") else name, x) for name, x in trunk_x.items()]
         trunks = dict(zip(trunk_x, self.draw_trunks(places, trunk_spans)))
 
-        # shield rails onto the tap columns
-        for y in self.buses.get("B", []):
-            for x in centres:
-                self.via(x, y)
 
         # port labels on metal, in the order of the schematic's ports
         for port in PORTS:
