@@ -5,7 +5,7 @@ HOSPRIM = PYTHONPATH=$(CURDIR) $(PYTHON) -m hosprim
 CHECK ?=
 SOURCES = $(wildcard hosprim/*.py hosprim/templates/*)
 
-.PHONY: all layouts check-rings check-symmetry model-check model-sweep start-check resonator-lib lp-check chain-mc timer-mc signoff test clean
+.PHONY: all layouts check-rings check-symmetry model-check model-sweep start-check resonator-lib lp-check chain-mc signoff test clean
 
 all: layouts
 
@@ -67,16 +67,6 @@ chain-mc:
 	done
 	$(HOSPRIM) chain summary build/peak_mc --bench lp_peak -o build/peak_mc/summary.md
 	$(HOSPRIM) chain summary build/chain_mc -o build/chain_mc/summary.md; test $$? -le 1
-
-# Monte Carlo of the quarter-period timer on an ideal CLK, 20 samples at each corner (about 12
-# minutes on 7 cores). A corner over 1.3% in sigma(k)/k or 0.15 us in its pulse centre's
-# 3 sigma exits 1, which is a known miss (see signoff/pending); a run that cannot be read
-# exits 2 and stops the target.
-timer-mc:
-	for c in $(CORNERS); do \
-	  signoff sim signoff/pulsedrv.toml timer_mc --corner $$c --schematic --samples 20 -j 7 --out build/timer_mc/$$c || exit 2; \
-	done
-	$(HOSPRIM) chain timer build/timer_mc -o build/timer_mc/summary.md; test $$? -le 1
 
 signoff: layouts
 	signoff run signoff/pulsedrv.toml

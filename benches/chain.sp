@@ -1,31 +1,28 @@
-chain delay: zc_comp, qtimer and two oneshots driven by the 0.39 V peak sine at 32.95 kHz
-* The low-pass node LP starts at its periodic steady value, found by shooting: each run
-* starts LP at a value, simulates six cycles and takes the drift per cycle over cycles 2 to 6.
-* A secant step on the drift, held to 30 mV, gives the next start. The search stops when the
-* drift is under 10 uV per cycle or the step under 0.3 mV, after at most eight runs, and
-* prints shoot_runs; a search that does not stop prints no figures. tau_ms follows from the
-* last secant slope. A last run from the steady value measures the delays from the
-* crossings at 4T and 4.5T to CLK's half swing, to each stage's trip and to each pulse
-* centre, and the charge drawn from each supply from 4T to 5T. The top pulse belongs to the
-* OSC_DRV top peak, a quarter period after a falling OSC_IN crossing (at (n+3/4)T here), and
-* the bottom pulse to the peak after a rising crossing (at (n+1/4)T). Their centre errors are
-* printed for the five cycles from 3T, in percent of T, and centre_err_pct is the largest.
+comparator cell zc_comp on the 0.39 V peak sine at 32.95 kHz, samples from ideal TRA and TRB
+* TRA and TRB stand in for the pulse timing loop. TRA falls at the OSC_IN bottom (3T/4), where
+* the MP1 pulse starts, and rises at the end of the MN1 window, 3.2 us after the top (T/4);
+* TRB does the same half a period later.
+* LP starts at its periodic steady value, found by shooting: each run starts LP at a value,
+* simulates six cycles and takes the drift per cycle over cycles 2 to 6. A secant step on the
+* drift, held to 30 mV, gives the next start. The search stops when the drift is under 10 uV
+* per cycle or the step under 0.3 mV, after at most eight runs; a search that does not stop
+* prints no figures. tau_ms follows from the last secant slope.
 .param lp0={vdd/2}
+.param per={1/32.95k}
+.param window=3.2u
 Vddb vddb 0 {vdd}
 Vddc vddc 0 {vdd}
 Vpd pd 0 0
 Xbias vbp vbn pd vddb 0 bias
 Vosc osc_in 0 sin({vdd/2} 0.39 32.95k)
-Vddt vddt 0 {vdd}
-Vddo vddo 0 {vdd}
-Xdut osc_in clk pd vbp vbn vddc 0 zc_comp
-Xtim clk toptrip bottrip short vbp vbn vddt 0 qtimer
-Xtop toptrip top vbp vbn vddo 0 oneshot
-Xbot bottrip bot vbp vbn vddo 0 oneshot
-Ctop top 0 10f
-Cbot bot 0 10f
+Vtra tra 0 pulse(0 {vdd} {per/4+window} 1n 1n {per/2-window} {per})
+Vtrb trb 0 pulse({vdd} 0 {per/4} 1n 1n {per/2+window} {per})
+Xdut osc_in clk tra trb pd vbp vbn vddc 0 zc_comp
+Cclk clk 0 10f
 .ic v(xdut.lp)={lp0}
 .csparam half={vdd/2}
+.csparam low={vdd/10}
+.csparam high={9*vdd/10}
 .csparam period={1/32.95k}
 
 .control
@@ -86,7 +83,8 @@ while n < 8
     let n = 8
   end
 end
-* the drift must fall as the start rises, or the node has no stable steady value
+
+* check that the drift falls as the start rises, or the node has no stable steady value
 let slope = 0
 if done = 1
   let slope = (fs[nlast] - fs[nlast - 1])/(xs[nlast] - xs[nlast - 1])
@@ -94,6 +92,7 @@ if done = 1
     let done = 0
   end
 end
+
 if done = 1
   let shoot_runs = nlast + 1
   let settled = x
@@ -101,88 +100,49 @@ if done = 1
   let tau_ms = -1000*period/slope
   alterparam lp0 = $&settled
   reset
-  tran 10n 258u 0 50n
+  save all @m.xdut.xcore.xt0.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xt1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xt2.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xt3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xt4.msky130_fd_pr__nfet_01v8[id]
+  * max step of 2 ns, so the CLK edges and the snaps' charge are resolved
+  tran 2n 160u 0 2n
   let t_up = 4*period
   let t_down = 4.5*period
   let t_end = 5*period
+
+  * delays and CLK edges
   meas tran clk_up when v(clk)=half rise=1 from=$&t_up
   meas tran clk_down when v(clk)=half fall=1 from=$&t_down
   let delay_up_us = 1e6*(clk_up - t_up)
   let delay_down_us = 1e6*(clk_down - t_down)
-  * timer: the top stage times from CLK's rising edge, the bottom one from its falling edge
-  meas tran trip_top when v(toptrip)=half rise=1 from=$&clk_up
-  meas tran trip_bot when v(bottrip)=half rise=1 from=$&clk_down
-  let timer_top_us = 1e6*(trip_top - clk_up)
-  let timer_bot_us = 1e6*(trip_bot - clk_down)
-  meas tran top_on when v(top)=half rise=1 from=$&trip_top
-  meas tran top_off when v(top)=half fall=1 from=$&trip_top
-  meas tran bot_on when v(bot)=half rise=1 from=$&trip_bot
-  meas tran bot_off when v(bot)=half fall=1 from=$&trip_bot
-  let oneshot_top_us = 1e6*((top_on + top_off)/2 - trip_top)
-  let oneshot_bot_us = 1e6*((bot_on + bot_off)/2 - trip_bot)
-  let ton_top_ns = 1e9*(top_off - top_on)
-  let ton_bot_ns = 1e9*(bot_off - bot_on)
-  * charge per cycle from each supply
+  meas tran rise_low when v(clk)=low rise=1 from=$&t_up
+  meas tran rise_high when v(clk)=high rise=1 from=$&t_up
+  meas tran fall_high when v(clk)=high fall=1 from=$&t_down
+  meas tran fall_low when v(clk)=low fall=1 from=$&t_down
+  let clk_rise_ns = 1e9*(rise_high - rise_low)
+  let clk_fall_ns = 1e9*(fall_low - fall_high)
+
+  * charge per cycle from each supply; the tail's is the sum of its five drain currents
   meas tran q_comp integ i(vddc) from=$&t_up to=$&t_end
   meas tran q_ref integ i(vddb) from=$&t_up to=$&t_end
-  meas tran q_timer integ i(vddt) from=$&t_up to=$&t_end
-  meas tran q_oneshot integ i(vddo) from=$&t_up to=$&t_end
+  let i_tail = @m.xdut.xcore.xt0.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xt1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xt2.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xt3.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xt4.msky130_fd_pr__nfet_01v8[id]
+  meas tran q_tail integ i_tail from=$&t_up to=$&t_end
   let comp_fc = -1e15*q_comp
   let ref_fc = -1e15*q_ref
-  let timer_fc = -1e15*q_timer
-  let oneshot_fc = -1e15*q_oneshot
+  let tail_fc = 1e15*q_tail
+  let stages_fc = comp_fc - tail_fc
   let comp_na = comp_fc*1e-6/period
   let ref_na = ref_fc*1e-6/period
-  let timer_na = timer_fc*1e-6/period
-  let oneshot_na = oneshot_fc*1e-6/period
   echo "shoot_runs = $&shoot_runs"
   echo "delay_up_us = $&delay_up_us"
   echo "delay_down_us = $&delay_down_us"
   echo "ref_err_mv = $&ref_err_mv"
   echo "tau_ms = $&tau_ms"
-  echo "timer_top_us = $&timer_top_us"
-  echo "timer_bot_us = $&timer_bot_us"
-  echo "oneshot_top_us = $&oneshot_top_us"
-  echo "oneshot_bot_us = $&oneshot_bot_us"
-  echo "ton_top_ns = $&ton_top_ns"
-  echo "ton_bot_ns = $&ton_bot_ns"
   echo "comp_fc = $&comp_fc"
   echo "ref_fc = $&ref_fc"
-  echo "timer_fc = $&timer_fc"
-  echo "oneshot_fc = $&oneshot_fc"
   echo "comp_na = $&comp_na"
   echo "ref_na = $&ref_na"
-  echo "timer_na = $&timer_na"
-  echo "oneshot_na = $&oneshot_na"
-  * centre errors over five cycles: each pulse is searched for from the peak before its own
-  let worst = 0
-  let cycle = 0
-  while cycle < 5
-    let base = (3 + cycle)*period
-    let from_top = base + period/4
-    let from_bot = base + 3*period/4
-    meas tran c_top_on when v(top)=half rise=1 from=$&from_top
-    meas tran c_top_off when v(top)=half fall=1 from=$&from_top
-    meas tran c_bot_on when v(bot)=half rise=1 from=$&from_bot
-    meas tran c_bot_off when v(bot)=half fall=1 from=$&from_bot
-    let err_top = 100*((c_top_on + c_top_off)/2 - base - 3*period/4)/period
-    let err_bot = 100*((c_bot_on + c_bot_off)/2 - base - 5*period/4)/period
-    echo "cycle $&cycle top_err_pct $&err_top bot_err_pct $&err_bot"
-    if abs(err_top) > abs(worst)
-      let worst = err_top
-    end
-    if abs(err_bot) > abs(worst)
-      let worst = err_bot
-    end
-    let cycle = cycle + 1
-  end
-  let centre_err_pct = abs(worst)
-  let centre_signed_pct = worst
-  echo "centre_signed_pct = $&centre_signed_pct"
-  echo "centre_err_pct = $&centre_err_pct"
-  set wr_singlescale
-  set wr_vecnames
-  wrdata chain_wave.txt v(osc_in) v(top) v(bot) v(clk)
+  echo "tail_fc = $&tail_fc"
+  echo "stages_fc = $&stages_fc"
+  echo "clk_rise_ns = $&clk_rise_ns"
+  echo "clk_fall_ns = $&clk_fall_ns"
 else
   echo "shooting did not converge in eight runs to a stable steady value"
 end

@@ -10,14 +10,14 @@ Cclk clk 0 10f
 .csparam half={vdd/2}
 .csparam period={1/32.95k}
 .control
-tran 20n 122u 0 100n
-let t_up = 3*period
-let t_down = 3.5*period
+tran 10n 182u 0 2n
+let t_up = 4*period
+let t_down = 4.5*period
 meas tran clk_up when v(clk)=half rise=1 from=$&t_up
 meas tran clk_down when v(clk)=half fall=1 from=$&t_down
 let delay_up_us = 1e6*(clk_up - t_up)
 let delay_down_us = 1e6*(clk_down - t_down)
-let t_end = 4*period
+let t_end = 5*period
 meas tran q_comp integ i(vddc) from=$&t_up to=$&t_end
 let comp_na = -1e9*q_comp/period
 * swing of the first-stage output over the cycle

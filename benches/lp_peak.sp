@@ -2,7 +2,7 @@ switched-capacitor low-pass with its samples placed at set distances from the OS
 * OSC_IN is the 0.39 V peak sine at 32.95 kHz around mid-supply. PH2 falls (CSA samples) d1
 * after the top peak and PH1 falls (CSB samples) d2 after the bottom peak; each rises 200 ns
 * after the other falls, with edges of 100 ns. The phases are ideal sources, standing for
-* the quarter-period timer.
+* the pulse timing loop.
 * The samples' mean, and so the steady value, lies (A/2)(cos w d1 - cos w d2) from the mean.
 * LP starts at its periodic steady value, found by shooting as in chain.sp.
 .param d1=0 d2=0

@@ -1,30 +1,30 @@
-* zc_comp: zero-crossing comparator on OSC_IN against a switched-capacitor low-pass copy of it
-* OSC_IN is held near mid-supply through a pseudo-resistor. The core compares OSC_IN with LP,
-* the output of zc_lp, whose two sampling capacitors are clocked by non-overlapping phases
-* made from CLK here: PH1 follows CLK high and PH2 CLK low, so the samples are taken at the
-* CLK edges. Those edges come one comparator delay after the crossings, which puts the
-* samples that far past the quarter period (see doc/comparator.rst); the quarter-period
-* timer will give zc_lp samples at the peaks.
+* zc_comp: zero-crossing comparator on OSC_IN against its switched-capacitor low-pass copy
 
-* current-starved inverter, limits of about eight VBP or VBN units
-.subckt zc_comp_sinv A Y VBP VBN VDD VSS
-XPL P VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1
-XP Y A P VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
-XN Y A N VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
-XNL N VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1
+* plain gates, on the fast edges of TRA and TRB only
+.subckt zc_comp_inv A Y VDD VSS
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .ends
 
-* current-starved two-input NOR
-.subckt zc_comp_snor A B Y VBP VBN VDD VSS
-XPL P VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1
-XPA M A P VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
-XPB Y B M VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
-XNA Y A N VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
-XNB Y B N VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
-XNL N VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1
+.subckt zc_comp_nand3 A B C Y VDD VSS
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
+XPC Y C VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
+XNA Y A M1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNB M1 B M2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNC M2 C VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .ends
 
-.subckt zc_comp OSC_IN CLK PD VBP VBN VDD VSS
+.subckt zc_comp_nor3 A B C Y VDD VSS
+XPA M1 A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
+XPB M2 B M1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
+XPC Y C M2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
+XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNC Y C VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends
+
+.subckt zc_comp OSC_IN CLK TRA TRB PD VBP VBN VDD VSS
 * mid-supply from four pfet diodes
 XM1 M1 M1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20
 XM2 VM VM M1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20
@@ -38,12 +38,13 @@ XPR2 VM PRM PRM VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10
 Xcore OSC_IN LP CLK PD VBP VBN VDD VSS zc_core
 Xlp OSC_IN LP PH1 PH1N PH2 PH2N VDD VSS zc_lp
 
-* non-overlapping phases: PH1 follows CLK high, PH2 CLK low
-Xclkb CLK CLKB VBP VBN VDD VSS zc_comp_sinv
-Xph1 CLKB PH2D PH1 VBP VBN VDD VSS zc_comp_snor
-Xph2 CLK PH1D PH2 VBP VBN VDD VSS zc_comp_snor
-Xd1a PH1 PH1N VBP VBN VDD VSS zc_comp_sinv
-Xd1b PH1N PH1D VBP VBN VDD VSS zc_comp_sinv
-Xd2a PH2 PH2N VBP VBN VDD VSS zc_comp_sinv
-Xd2b PH2N PH2D VBP VBN VDD VSS zc_comp_sinv
+* Phases from the sample inputs: PH2 = TRA and not TRB, PH1 = TRB and not TRA. A phase turns
+* on only once both gates of the other phase's switches are off again (PH2N waits for PH1N,
+* PH1 for PH2), so OSC_IN never reaches LP through two closed switches, even when TRA and
+* TRB switch together.
+Xtrb TRB TRBB VDD VSS zc_comp_inv
+Xph2n TRA TRBB PH1N PH2N VDD VSS zc_comp_nand3
+Xph2 PH2N PH2 VDD VSS zc_comp_inv
+Xph1 TRBB TRA PH2 PH1 VDD VSS zc_comp_nor3
+Xph1n PH1 PH1N VDD VSS zc_comp_inv
 .ends

@@ -35,13 +35,14 @@ Findings on the design
        with a spread of 0.45 us or less. A chain-delay bench runs at all six corners
        before the timer is laid out. If three recorded attempts cannot meet the budget,
        the DLL is brought forward as a design change.
-     - ``benches/chain.sp`` from OSC_IN through ``zc_comp``, ``qtimer`` and both
-       ``oneshot`` cells at the six corners prints every stage's delay and the pulse
-       centre errors (4.09 to 13.46% of T), and ``benches/core_delay.sp`` the core's.
-       Five attempts on the comparator page and four on the timer attempts page miss
-       the budget, so the DLL follows: pending ``project:comparator:delay``,
-       ``project:timer:centre``, ``project:bench:chain``, ``pulsedrv:spec:pulse_centre``,
-       ``pulsedrv:spec:pulse_centre_mc``
+     - The first design measured its whole chain with ``benches/chain.sp``, from OSC_IN
+       through ``zc_comp``, the quarter-period timer ``qtimer`` and both ``oneshot``
+       cells at the six corners, and its pulse centre errors were 4.09 to 13.46% of T.
+       ``benches/core_delay.sp`` measures the core's delay. Five attempts on the
+       comparator page and four on the timer attempts page missed the budget, so the
+       first design was retired and the DLL follows: pending
+       ``project:comparator:delay``, ``project:bench:chain``,
+       ``pulsedrv:spec:pulse_centre``, ``pulsedrv:spec:pulse_centre_mc``
    * - 2
      - The mismatch of the timer's current ratio k was missing from the centre budget.
        A small 1:4 mirror gives a sigma of 9% on k, which is over 2% of T at one sigma.
@@ -49,11 +50,11 @@ Findings on the design
      - sigma(k)/k must be 1.3% or less, which takes about 300 um2 of gate per mirror unit.
        The other way is one current source and a ratio of MIM capacitors. The auto-zero
        switch has a half-size dummy, and its remaining charge is budgeted at 0.05 us.
-     - ``qtimer`` sets k by MIM plates and one source per stage (the choice is argued on
-       the timer page), with half-size dummies on the auto-zero and hold switches.
-       ``benches/timer_mc.sp`` over 20 samples at each corner (``make timer-mc``) gives
-       sigma(k)/k and the pulse centre's 3 sigma: pending ``project:bench:timer_mc``,
-       ``project:timer:az_injection``, ``pulsedrv:spec:pulse_centre_mc``
+     - The first design's ``qtimer`` set k by MIM plates and one source per stage, with
+       half-size dummies on the auto-zero and hold switches. Its Monte Carlo
+       (``benches/timer_mc.sp``, 20 samples at each corner) measured sigma(k)/k of 7.19
+       to 28.23% and a 3 sigma of the pulse centre of 2.58 to 4.84 us, and the design was
+       retired (see the timer attempts page): pending ``pulsedrv:spec:pulse_centre_mc``
    * - 3
      - Node initial conditions cannot hold the resonator's motional charge, because the
        operating point shorts Lx and opens Cx. An osc run set up that way starts with a
@@ -130,11 +131,11 @@ Findings on the design
        (stages 3 and 4 of ``zc_core``, the phase gates of ``zc_comp``), and the charge
        per cycle is measured by ``benches/chain.sp`` (``signoff sim
        signoff/pulsedrv.toml chain --schematic``: 253 to 324 fC for the comparator, see
-       the comparator page). Every gate of ``qtimer`` and every gate of ``oneshot`` on a
-       slow edge is starved too, and the chain bench prints their charge per cycle
-       (25.1 to 40.6 nA and 19.6 to 52.7 nA, see the timer page). The power stays
-       pending: ``pulsedrv:spec:power``, ``project:comparator:power``,
-       ``project:timer:power``, ``project:oneshot:power``
+       the comparator page). The first design starved every gate of ``qtimer`` and
+       ``oneshot`` on a slow edge too, and the chain bench measured 25.1 to 40.6 nA for
+       the timer and 19.6 to 52.7 nA for the one-shots before the design was retired
+       (see the timer attempts page). The power stays pending:
+       ``pulsedrv:spec:power``, ``project:comparator:power``
    * - 11
      - If ``--w`` were the total width, the example pair would have a quarter of the
        intended gate area and twice the offset (3.88 mV instead of 1.94 mV sigma).
@@ -258,10 +259,12 @@ reference were revised. Findings 13 to 15 are the three cases above.
      - The threshold is 150 mV or more, and any CLK half period shorter than T/4
        (7.6 us) drops the state to start-up. Lost-oscillation starts at 45 and 90 mV are
        added.
-     - ``qtimer`` gives SHORT for a half period shorter than about 10 us, and
-       ``benches/timer_modes.sp`` runs it at twice and ten times the CLK rate. It misses at
-       ss_27 (see the timer page), and the start-up logic is not built:
-       pending ``pulsedrv:spec:startup``, ``project:timer:mode_changes``
+     - The first design's ``qtimer`` gave SHORT for a half period shorter than about
+       10 us, and ``benches/timer_modes.sp`` ran it at twice and ten times the CLK rate.
+       It missed at ss_27, high at the nominal rate and low at ten times it (see the
+       timer attempts page), and was retired with the design. The check belongs to the
+       start-up logic, which is not built: pending ``pulsedrv:spec:startup``,
+       ``project:startup:short_half_period``
    * - 20
      - The CI time table left out the shooting runs and undercounted start-up, about 142
        minutes on one core in all.
@@ -270,6 +273,82 @@ reference were revised. Findings 13 to 15 are the three cases above.
        samples are placed with one short run on the corner's shooting slope, and both
        are timed before layout.
      - pending: ``project:ci_timing``
+   * - 21
+     - MP1 cannot be turned on by its other rail: at VGS = -0.8 V a 10 um pfet gives 0.59 MOhm at
+       tt_27.
+     - blocker
+     - MP1's gate swings from VDDL to VSS and MN1's from VSSL to VDD, each shifter an inverter
+       between the rails it drives to.
+     - pending: ``pulsedrv:spec:rsw``, ``project:cell:level_shifters``
+   * - 22
+     - The power table did not close: at 15 fC per limited gate the loop alone would draw about
+       22 nA.
+     - major
+     - Gates on ramps are limited to about 1 nA, every other gate sees fast edges, and the loop's
+       line is 8 nA.
+     - ``benches/dll_open.sp`` prints the loops' charge: about 1000 fC per cycle at tt_27 against
+       243 fC, pending ``project:dll:power``
+   * - 23
+     - The loop could not be shown to lock before the hand-over, and a control could come up
+       outside its range.
+     - major
+     - Controls clamped and set to mid-range by PD, every pulse within 3% of T by the 150 mV
+       hand-over, and lock within 150 cycles from either end at 150 mV.
+     - pending: ``project:bench:dll`` (the lock bench comes with the loop's Monte Carlo)
+   * - 24
+     - The pulse centre table missed in-window charge on OSC_IN and used the wrong gain.
+     - major
+     - Every switch on OSC_IN other than S1 and S2 acts outside the window, and the table carries
+       lines for kickback, feedthrough and the start-up amplifier.
+     - ``cells/dll.spice`` reconnects the reference's track capacitors after S2 (TRA and TRB);
+       the bench figure is pending ``project:bench:dll``
+   * - 25
+     - The second simulation compared the loop with the zero of the bench's centre error instead
+       of the zero of its own decision.
+     - major
+     - The opened sweep reads the zero of S1 - S2, the closed loop must settle within one step of
+       it, and the centre error there must match the hand sum within 0.05 us.
+     - ``benches/dll_open.sp`` reads the decision with the loop opened (``tests/test_dll.py``);
+       the closed comparison is pending ``project:dll:lock_check``
+   * - 26
+     - Reference samples at E0 take up the window's offset, V_os/2 of reference error.
+     - minor
+     - The reference samples at the start of each pulse.
+     - ``cells/dll.spice`` ends TRA and TRB with the pulses; ``ref_err_mv`` with the loop's
+       samples is pending ``project:bench:dll``
+   * - 27
+     - One controlled delay cannot serve both pulses.
+     - minor
+     - Each pulse has its own controlled delay.
+     - ``cells/dll.spice`` has one loop for each pulse; the six corners are pending
+       ``project:bench:dll``
+   * - 28
+     - The CI time table undercounted the fault and start-up runs.
+     - minor
+     - The table is recounted, and on 2 cores the further starts run at the two slowest corners.
+     - pending: ``project:ci_timing``, ``project:dll:sim_time``
+   * - 29
+     - A small fixed step cannot cross the range in time.
+     - major
+     - A step of about 100 ns, or a correction proportional to S2 - S1.
+     - The pump gives a fixed step; its size in time is not measured yet, pending
+       ``project:bench:dll``
+   * - 30
+     - Shared window circuits collide when the controls start far apart.
+     - major
+     - Each pulse has its own loop: control, delay, window and clocked comparator.
+     - ``cells/dll.spice``; the run from opposite ends is pending ``project:bench:dll``
+   * - 31
+     - A clamp can hold a pulse at the wrong extreme.
+     - major
+     - The range stays under T/2, or the loop checks the side of S1.
+     - The boost ends a delay within a microsecond of the next CLK edge; the sweep of the
+       comparator delay from 4 to 19 us is pending ``project:bench:dll``
+   * - 32
+     - A hand-over criterion of 1% of T fails on the comparator offset alone.
+     - minor
+     - Every pulse within 3% of T at the hand-over and within 150 cycles from a clamp.
+     - pending: ``pulsedrv:spec:startup``, ``project:bench:dll``
 
 Findings 10, 16 and 17 and the comparator's share of finding 1 are held by the chain bench
 ``benches/chain.sp`` on ``zc_comp``, by ``benches/lp_peak.sp`` on ``zc_lp`` and by their

@@ -8,7 +8,8 @@ from pathlib import Path
 
 from .spice import SpiceError, read_measures
 
-FIGURES = ("shoot_runs", "delay_up_us", "delay_down_us", "ref_err_mv", "tau_ms", "comp_fc", "ref_fc")
+FIGURES = ("shoot_runs", "delay_up_us", "delay_down_us", "ref_err_mv", "tau_ms", "comp_fc", "ref_fc", "comp_na",
+           "ref_na", "stages_fc", "clk_rise_ns", "clk_fall_ns")
 # the low-pass alone, with its samples placed by ideal phases (benches/lp_peak.sp)
 PEAK_FIGURES = ("shoot_runs", "ref_err_mv", "tau_ms")
 BENCHES = {"chain": FIGURES, "lp_peak": PEAK_FIGURES}

@@ -8,7 +8,6 @@ import click
 from .centre import PEAK_AFTER, centre_errors, read_wave, worst
 from .chain import BENCHES, CORNERS, check_nominal, summarise_corner, summary_table
 from .spice import SpiceError
-from .timer import summarise_timer, timer_table
 from .units import ValueSyntaxError, parse_value
 
 
@@ -35,7 +34,7 @@ def report(what, summarise, tabulate, samples, corners, out):
     table, misses = tabulate(summaries)
     click.echo(table)
     for s in summaries:
-        if getattr(s, "unsettled", None):
+        if s.unsettled:
             click.echo(f"{s.corner}: no steady value in samples {', '.join(map(str, s.unsettled))}")
         for number, message in s.unmeasured:
             click.echo(f"{s.corner}: sample {number} gave no figures: {message}")
@@ -156,19 +155,3 @@ def centre(wave, period, mid, half, top, bot, osc, start):
     click.echo(f"bot_mean_pct = {mean_of['bot']:.4f}")
     click.echo(f"skew_pct = {mean_of['top'] - mean_of['bot']:.4f}")
     click.echo(f"centre_err_pct = {abs(worst(worst_of.values())):.4f}")
-
-
-@chain_group.command("timer")
-@click.argument("folder", type=click.Path(path_type=Path))
-@click.option("--samples", type=int, default=20, show_default=True, help="samples expected at each corner")
-@click.option("--corners", default=",".join(CORNERS), show_default=True, help="comma-separated corners")
-@click.option("-o", "out", type=click.Path(path_type=Path), help="also write the table to this file")
-def timer(folder, samples, corners, out):
-    """Ratio and pulse-centre spread of the timer over mismatch, from FOLDER/<corner>/spec/timer_mc.
-
-    FOLDER holds one `signoff sim ... timer_mc --samples N --out FOLDER/<corner>` run for each
-    corner. Exits 1 when a corner's sigma(k)/k is over 1.3%, its pulse centre's 3 sigma over
-    0.15 us, or a sample gave no figures, and 2 when a folder or log is missing or fewer than
-    two samples gave figures.
-    """
-    report("timer", lambda corner: summarise_timer(folder, corner, samples), timer_table, samples, corners, out)

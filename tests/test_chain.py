@@ -14,8 +14,9 @@ from hosprim.spice import SpiceError, read_measures
 
 def output(ref_err=0.5, tau=1.2, up=1.0, down=1.1, runs=4, extra=""):
     return (f"shoot 0 start 0.9 drift 1e-4\nshoot_runs = {runs}\ndelay_up_us = {up}\n"
-            f"delay_down_us = {down}\nref_err_mv = {ref_err}\ntau_ms = {tau}\ncomp_fc = 120\n"
-            f"ref_fc = 50\n{extra}")
+            f"delay_down_us = {down}\nref_err_mv = {ref_err}\ntau_ms = {tau}\ncomp_fc = 160\n"
+            f"ref_fc = 50\ncomp_na = 5.27\nref_na = 1.65\nstages_fc = 40\nclk_rise_ns = 1.5\n"
+            f"clk_fall_ns = 1.2\n{extra}")
 
 
 def test_reads_every_figure():
@@ -310,28 +311,76 @@ def test_time_constant_against_the_capacitances():
     assert peak["tau_ms"] == pytest.approx(caps["tau_caps_ms"], rel=0.15)
 
 
-CHAIN_FIGURES = FIGURES + ("timer_top_us", "timer_bot_us", "oneshot_top_us", "oneshot_bot_us",
-                           "ton_top_ns", "ton_bot_ns", "timer_fc", "oneshot_fc", "centre_signed_pct",
-                           "centre_err_pct")
+CHAIN_FIGURES = FIGURES + ("tail_fc",)
 
 
 def test_chain_bench_gives_its_figures_at_tt():
-    # the whole chain on the sine: shooting settles and every figure is printed once
+    # zc_comp on the sine with ideal sample inputs: shooting settles and every figure is printed once
     signoff_figures("chain")
     run = ROOT / "build" / "test_chain" / "spec" / "chain" / "tt_27"
     figures = read_measures((run / "run.log").read_text(errors="replace"), CHAIN_FIGURES, where="chain run.log")
     print(figures)
     assert 1 <= figures["shoot_runs"] <= 8
-    assert 0 < figures["delay_up_us"] < 15 and 0 < figures["delay_down_us"] < 15
+    assert 0 < figures["delay_up_us"] < 19 and 0 < figures["delay_down_us"] < 19
     assert figures["tau_ms"] > 0 and figures["comp_fc"] > 0 and figures["ref_fc"] > 0
-    assert 0 < figures["timer_top_us"] < 15.2 and 0 < figures["timer_bot_us"] < 15.2
-    assert 100 < figures["ton_top_ns"] < 500 and 100 < figures["ton_bot_ns"] < 500
-    assert figures["centre_err_pct"] == pytest.approx(abs(figures["centre_signed_pct"]))
+    assert figures["stages_fc"] == pytest.approx(figures["comp_fc"] - figures["tail_fc"], abs=0.01)
+    # the tail is five VBN units, about 4 nA, or 120 fC per cycle
+    assert 90 < figures["tail_fc"] < 150
+    assert 0 < figures["clk_rise_ns"] < 10 and 0 < figures["clk_fall_ns"] < 10
 
-    # the same centre errors from the waveform, by the separate reader of hosprim chain centre
-    result = run_hosprim("chain", "centre", str(run / "chain_wave.txt"), "--period", str(1 / 32.95e3),
-                         "--mid", "0.9", "--half", "0.9", "--from", str(3.5 / 32.95e3))
+
+# The sample phases of zc_comp: PH2 = TRA and not TRB, PH1 = TRB and not TRA, break before make
+
+PHASE_DECK = """zc_comp sample phases with TRA and TRB switching together
+Vdd vdd 0 {vdd}
+Vpd pd 0 0
+Xbias vbp vbn pd vdd 0 bias
+Vosc osc_in 0 {vdd/2}
+Vtra tra 0 pwl(0 {vdd} 10u {vdd} 10.001u 0 20u 0 20.001u {vdd} 40u {vdd} 40.001u 0)
+Vtrb trb 0 pwl(0 0 10u 0 10.001u {vdd} 20u {vdd} 20.001u 0 30u 0 30.001u {vdd})
+Xdut osc_in clk tra trb pd vbp vbn vdd 0 zc_comp
+Cclk clk 0 10f
+.csparam vdd_c={vdd}
+.control
+tran 0.1n 50u 0 0.5n
+let on2 = (v(xdut.ph2) + vdd_c - v(xdut.ph2n) + abs(v(xdut.ph2) - vdd_c + v(xdut.ph2n)))/2
+let on1 = (v(xdut.ph1) + vdd_c - v(xdut.ph1n) + abs(v(xdut.ph1) - vdd_c + v(xdut.ph1n)))/2
+let both = (on1 + on2 - abs(on1 - on2))/2
+meas tran overlap_v max both from=1u to=50u
+meas tran ph2_tra_v find v(xdut.ph2) at=5u
+meas tran ph1_tra_v find v(xdut.ph1) at=5u
+meas tran ph1_trb_v find v(xdut.ph1) at=15u
+meas tran ph2_trb_v find v(xdut.ph2) at=15u
+meas tran ph2_both_v find v(xdut.ph2) at=35u
+meas tran ph1_both_v find v(xdut.ph1) at=35u
+meas tran ph1_last_v find v(xdut.ph1) at=45u
+.endc
+.end
+"""
+
+
+def test_sample_phases_never_overlap(tmp_path):
+    need_tools("signoff", "ngspice")
+    deck = tmp_path / "phases.sp"
+    deck.write_text(PHASE_DECK)
+    config = (ROOT / "signoff" / "pulsedrv.toml").read_text()
+    config = config.replace('include = "signoff/pulsedrv.limits.toml"',
+                            f'include = "{ROOT / "signoff" / "pulsedrv.limits.toml"}"')
+    placed = config.replace('deck = "benches/chain.sp"', f'deck = "{deck}"')
+    assert placed != config
+    (tmp_path / "phases.toml").write_text(placed)
+    result = subprocess.run(["signoff", "sim", str(tmp_path / "phases.toml"), "chain", "--corner", "tt_27",
+                             "--schematic", "-j", "1", "--out", str(tmp_path / "out")],
+                            cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=900)
     print(result.stdout)
-    assert result.returncode == 0, result.stdout
-    second = read_measures(result.stdout, ("centre_err_pct",), where="hosprim chain centre")
-    assert second["centre_err_pct"] == pytest.approx(figures["centre_err_pct"], abs=0.05)
+    log = tmp_path / "out" / "spec" / "chain" / "tt_27" / "run.log"
+    names = ("overlap_v", "ph2_tra_v", "ph1_tra_v", "ph1_trb_v", "ph2_trb_v", "ph2_both_v", "ph1_both_v", "ph1_last_v")
+    figures = read_measures(log.read_text(errors="replace"), names, where="phase run.log")
+    print(figures)
+    # one phase at a time, and neither while both inputs are high
+    assert figures["ph2_tra_v"] > 1.7 and figures["ph1_tra_v"] < 0.1
+    assert figures["ph1_trb_v"] > 1.7 and figures["ph2_trb_v"] < 0.1
+    assert figures["ph2_both_v"] < 0.1 and figures["ph1_both_v"] < 0.1
+    assert figures["ph1_last_v"] > 1.7
+    # through each swap, no switch of one phase conducts while a switch of the other does
+    assert figures["overlap_v"] < 0.35

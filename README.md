@@ -60,7 +60,6 @@ project today.
 | `hosprim model start-check` | runs the resonator's start state with both switches held open |
 | `hosprim model resonator -o FILE` | writes the resonator test load with its start-state source (`benches/lib/resonator.sp`) |
 | `hosprim chain summary FOLDER` | the reference error's mean, sigma and systematic plus 3 sigma, the time constant and the delays over the Monte Carlo runs of the chain bench, against 2 mV and 0.77 to 2 ms; exits 1 on a miss (a sample without a steady value or without figures counts as one) and 2 when a run or its log is missing |
-| `hosprim chain timer FOLDER` | sigma(k)/k of each timing stage and the 3 sigma of each pulse centre over the timer's Monte Carlo runs, against 1.3% and 0.15 us; exits 1 on a miss (a sample without figures counts as one) and 2 when a run or its log is missing |
 | `hosprim chain centre WAVE --period T --mid V --half V` | the error of each switch pulse's centre from a quarter period after the OSC_IN crossing before it (falling for `top`, rising for `bot`) in percent of the period, read from a `wrdata` file written with `wr_singlescale` and `wr_vecnames`. It prints each output's worst and mean error, their skew and `centre_err_pct`, and exits 2 on a bad file or an output without pulses |
 
 The comparator's input pair is drawn with:
@@ -234,41 +233,35 @@ current) and `diode_v` (the voltage from S to D0). Run it with
 | `zc_core` | `cells/zc_core.spice` | not drawn yet | | |
 | `zc_lp` | `cells/zc_lp.spice` | not drawn yet | | |
 | `zc_comp` | `cells/zc_comp.spice` | not drawn yet | | |
-| `qtimer` | `cells/qtimer.spice` | not drawn yet | | |
-| `oneshot` | `cells/oneshot.spice` | not drawn yet | | |
+| `dll` | `cells/dll.spice` | not drawn yet | | |
 
 `bias` is the nanoampere reference and `zc_core` the comparator core around `zc_pair` and
 `zc_load`. `zc_lp` is the switched-capacitor low-pass that gives the comparator its
 reference, and `zc_comp` is the comparator cell: the core, the low-pass, the OSC_IN bias
-and the phases of the low-pass made from CLK. Their design, the offset figures, the delay
+and the phases of the low-pass made from the sample inputs TRA and TRB. Their design, the offset figures, the delay
 and the reference error are in `doc/comparator.rst`. Until they are laid out, the offset
-rows of the specification are simulated on their schematics. `qtimer` is the quarter-period
-timer, two timing stages that trip a set fraction of a CLK half period after an edge, and
-`oneshot` turns each trip into a pulse of about 200 ns. Their design, the chain's delays
-and centre errors, and the timer's Monte Carlo are in `doc/timer.rst`, with each attempt at
-the budget in `doc/timer_attempts.rst`.
+rows of the specification are simulated on their schematics. `dll` is the peak-locked
+pulse timing, one loop for each switch pulse, described in `doc/dll.rst`. It is a schematic
+in development that has not yet run closed on the resonator.
 
 The design benches have no row of the specification, so `signoff run` lists them without
 running them. `signoff sim signoff/pulsedrv.toml BENCH --schematic` runs one
 at the six corners and prints what it measures; `tests/test_chain.py` runs `chain`,
-`core_step`, `core_delay`, `lp_peak` and `lp_caps` at tt_27, `tests/test_timer.py` runs
-`timer_mc` and `timer_modes` there, and `make lp-check` runs `lp_peak` at all six:
+`core_step`, `core_delay`, `lp_peak` and `lp_caps` at tt_27, and `make lp-check` runs
+`lp_peak` at all six:
 
 | bench | cell | prints |
 |---|---|---|
 | `benches/core_delay.sp` | `zc_core` | delay from each crossing of the sine to CLK, core current |
 | `benches/core_step.sp` | `zc_core` | tail current, O1's levels and slope on an input step, for the hand check of the delay |
-| `benches/chain.sp` | `zc_comp`, `qtimer`, `oneshot` | each stage's delay, reference error `ref_err_mv` and time constant `tau_ms` from shooting, charge per cycle of each block, the centre error of every pulse over five cycles and `centre_err_pct`; it also writes `chain_wave.txt` for `hosprim chain centre` |
-| `benches/timer_mc.sp` | `qtimer`, `oneshot` | each stage's ratio k, trip, detector and pulse-centre delays on an ideal CLK, charge per cycle |
-| `benches/timer_modes.sp` | `qtimer` | SHORT at the nominal, doubled and tenfold CLK rate, and the bottom stage through a CLK stopped high |
+| `benches/chain.sp` | `zc_comp` | the delay from each crossing to CLK, CLK's edges, the reference error `ref_err_mv` and time constant `tau_ms` from shooting, with ideal TRA and TRB at the peaks, and the charge per cycle of the comparator, its output stages and the reference |
 | `benches/lp_peak.sp` | `zc_lp` | reference error and time constant with the samples placed from the peaks by ideal phases |
+| `benches/dll_open.sp` | `dll` | the MP1 loop opened, its control held at `vc`, on an ideal CLK: the controlled delay, both delays d, T_ON, the pump time, the pulse centre from the OSC_IN bottom, S1 - S2 and the decision, and the loops' charge per cycle |
 
 `make chain-mc` runs `chain` and `lp_peak` over 40 mismatch samples at each corner (about
 25 minutes on 7 cores) and writes their tables with
 `hosprim chain summary build/chain_mc` and `hosprim chain summary build/peak_mc --bench lp_peak`.
-`make timer-mc` runs `timer_mc` over 20 samples at each corner (about 12 minutes on 7 cores)
-and writes its table with `hosprim chain timer build/timer_mc`. Neither is part of
-`make test`.
+The target is not part of `make test`.
 
 The figures are from `signoff run signoff/pulsedrv.toml -v` on the layouts built by `make`
 at the commit that added this table.
@@ -330,8 +323,10 @@ Oscillation benches take their resonator and its start state from `benches/lib/r
 `doc/model.rst` describes the model and its comparison with ngspice.
 `doc/comparator.rst` describes the bias reference, the comparator core, the low-pass
 reference and the comparator cell, with their offset, delay and reference error.
-`doc/timer.rst` describes the quarter-period timer and the one-shots with the chain's
-figures, and `doc/timer_attempts.rst` records each attempt at the timer's budget.
+`doc/dll.rst` describes the pulse timing loop and its opened-loop figures.
+`doc/timer_attempts.rst` keeps the record of the first pulse-timing design, a
+quarter-period timer with two one-shots, with its measured figures and each attempt at
+its budget.
 `doc/design_review.rst` keeps the review of the driver's design with the run that covers
 each finding. `doc/review_cases.rst` holds the runs made for the cases of the second
 review.
