@@ -62,7 +62,7 @@ def test_window_is_centred_on_the_pulse(opened, vc):
 
 def test_decision_near_lock_against_the_sine():
     """S1 - S2 = -2 A sin(omega e) sin(omega (d + T_ON/2)) for a pulse centred e from the
-    OSC_IN bottom; checked by hand here against the run the documentation quotes."""
+    OSC_IN bottom, held to the value worked out for e = 0.62 us and d = 3.55 us."""
     def hand(e_us, d_us, ton_ns):
         return -2000 * AMPLITUDE * math.sin(OMEGA * e_us * 1e-6) * math.sin(OMEGA * (d_us + ton_ns / 2000) * 1e-6)
     assert hand(0.62, 3.55, 200) == pytest.approx(-68.6, abs=0.5)
