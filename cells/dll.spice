@@ -25,7 +25,7 @@ XNC Y C VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * Detector of a rising ramp R. Z falls once M1 outdraws its limiter, and M3 then pulls R
 * up, so Z and Q switch in nanoseconds and the crowbar stays at the limiter. Q then holds Z
 * low until CLR, and the snap lets go of R, which the owner of R clears at once: a source
-* whose drain sat at VDD until the window ended would leave triode and kick VBP by some
+* whose drain sat at VDD until the window ended would leave saturation and kick VBP by some
 * millivolts, enough to move the next ramp's current by a tenth.
 .subckt dll_det R Q Z CLR CLRB VBP VDD VSS wm=0.42 lm=0.15
 XM1 Z R VSS VSS sky130_fd_pr__nfet_01v8 w={wm} l={lm}
