@@ -4,7 +4,7 @@ dll open: the loops on an ideal CLK and the 0.39 V peak sine, the MP1 control he
 * goes into the sources. The figures are those of the MP1 pulse's loop. The figures are read in the fourth period, after the bias lines have
 * taken up the loop's switching. centre_us is the pulse centre less the OSC_IN bottom;
 * s1_minus_s2_mv is the loop's decision variable (positive lengthens the delay).
-.param vc=0.7 tcomp=10u per=30.35u
+.param vc=0.7 tcomp=10u per=30.35u maxstep=5n
 Vddb vddb 0 {vdd}
 Vddl vddl 0 {vdd}
 Vpd pd 0 0
@@ -16,14 +16,16 @@ Vvb vbot 0 {vc}
 Xdll osc_in clk top bot tra trb vtop vbot pd vbp vbn vddl 0 dll
 Ctop top 0 10f
 Cbot bot 0 10f
+* a 20 ns step ended the second d at 0.9 V in the same step as T_ON (doc/dll_attempts.rst)
 .options method=gear chgtol=1e-16 trtol=1
 .csparam per={per}
+.csparam maxstep={maxstep}
 .csparam tcomp={tcomp}
 .csparam half={vdd/2}
 
 .control
 set num_threads=1
-tran 5n 135u 0 20n
+tran 5n 135u 0 $&maxstep
 let t0 = 3*per + tcomp
 let t1 = 4*per + tcomp
 meas tran w_on when v(xdll.xtop.w)=half rise=1 from=$&t0

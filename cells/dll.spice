@@ -40,13 +40,13 @@ Xq Z Q VDD VSS dll_inv
 
 * Delay element: OUT rises a fixed delay after IN rises and stays high until IN falls. A
 * small source from VBP, switched at its source, charges R while IN is high and OUT low.
-.subckt dll_ramp IN OUT Z R VBP VDD VSS ws=0.42 ls=0.5
+.subckt dll_ramp IN OUT Z R ARM ARMB VBP VDD VSS ws=0.42 ls=0.5
 Xinb IN INB VDD VSS dll_inv
 XEN S INB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
 XSRC R VBP S VDD sky130_fd_pr__pfet_01v8 w={ws} l={ls}
 XRN R INB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XRQ R OUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xdet R OUT Z INB IN VBP VDD VSS dll_det
+Xdet R OUT Z ARMB ARM VBP VDD VSS dll_det
 .ends
 
 * Controlled delay. While E is low, X ramps from VSS and the pfet pair compares it with the
@@ -164,7 +164,7 @@ XCB RB VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * the pulse P from the first d until T_ON
 Xqab QA QAB VDD VSS dll_inv
 Xqa QAB QA2 VDD VSS dll_inv
-Xton QA2 QT ZT RT VBP VDD VSS dll_ramp ls=1
+Xton QA2 QT ZT RT W WB VBP VDD VSS dll_ramp ls=1
 Xqtb QT QTB VDD VSS dll_inv
 Xp QAB QT P VDD VSS dll_nor2
 Xpb P PB VDD VSS dll_inv
@@ -181,12 +181,12 @@ Xs2 OSC_IN S2 QBB STB VDD VSS dll_tg
 
 * pump for the length of the pump ramp, about 1.7 us; the switches sit at the rails and
 * the sources are short, so neither VC nor the bias lines take more than a femtocoulomb
-Xpmp STB DONE ZP RP VBP VDD VSS dll_ramp ls=2.5
+Xpmp STB DONE ZP RP W WB VBP VDD VSS dll_ramp ls=2.5
 XCP RP VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XPW PW DONE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
 XPU PU UPB PW VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
-XPS VC VBP PU VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
-XNS VC VBN NU VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+XPS VC VBP PU VDD sky130_fd_pr__pfet_01v8 w=1.5 l=4
+XNS VC VBN NU VSS sky130_fd_pr__nfet_01v8 w=1.5 l=4
 XND NU DN NW VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XNW NW ZP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .ends

@@ -286,42 +286,48 @@ reference were revised. Findings 13 to 15 are the three cases above.
      - major
      - Gates on ramps are limited to about 1 nA, every other gate sees fast edges, and the loop's
        line is 8 nA.
-     - ``benches/dll_open.sp`` prints the loops' charge: about 1000 fC per cycle at tt_27 against
-       243 fC, pending ``project:dll:power``
+     - ``benches/dll.sp`` prints each block's charge per cycle: the loops draw 1004 to 1072 fC
+       against 243 fC and ``zc_comp`` 198 to 217 fC against 167 fC where a record ran (tt_85,
+       ss_85), pending ``project:dll:power``, ``project:comparator:power``
    * - 23
      - The loop could not be shown to lock before the hand-over, and a control could come up
        outside its range.
      - major
      - Controls clamped and set to mid-range by PD, every pulse within 3% of T by the 150 mV
        hand-over, and lock within 150 cycles from either end at 150 mV.
-     - pending: ``project:bench:dll`` (the lock bench comes with the loop's Monte Carlo)
+     - PD sets VTOP and VBOT to VDD/4 (``dll_ctl``); the lock bench is issue 16's, pending
+       ``project:bench:dll``
    * - 24
      - The pulse centre table missed in-window charge on OSC_IN and used the wrong gain.
      - major
      - Every switch on OSC_IN other than S1 and S2 acts outside the window, and the table carries
        lines for kickback, feedthrough and the start-up amplifier.
      - ``cells/dll.spice`` reconnects the reference's track capacitors after S2 (TRA and TRB);
-       the bench figure is pending ``project:bench:dll``
+       ``benches/dll.sp`` prints centre_err_pct, but the loop does not lock (see the attempts
+       page), pending ``pulsedrv:spec:pulse_centre``, ``project:bench:dll``
    * - 25
      - The second simulation compared the loop with the zero of the bench's centre error instead
        of the zero of its own decision.
      - major
      - The opened sweep reads the zero of S1 - S2, the closed loop must settle within one step of
        it, and the centre error there must match the hand sum within 0.05 us.
-     - ``benches/dll_open.sp`` reads the decision with the loop opened (``tests/test_dll.py``);
-       the closed comparison is pending ``project:dll:lock_check``
+     - ``benches/dll_open.sp`` reads the decision with the loop opened (``tests/test_dll.py``),
+       and ``benches/dll.sp`` searches the decision's zero with the controls held; the tt_27
+       search found none, so ``tests/test_dll_lock.py`` keeps the comparison as a listed miss,
+       pending ``project:dll:lock_check``
    * - 26
      - Reference samples at E0 take up the window's offset, V_os/2 of reference error.
      - minor
      - The reference samples at the start of each pulse.
-     - ``cells/dll.spice`` ends TRA and TRB with the pulses; ``ref_err_mv`` with the loop's
-       samples is pending ``project:bench:dll``
+     - ``cells/dll.spice`` ends TRA and TRB with the pulses; ``benches/dll.sp`` prints
+       ``ref_err_mv`` with the loop's samples, which is not a locked figure yet, pending
+       ``project:comparator:reference``, ``project:bench:dll``
    * - 27
      - One controlled delay cannot serve both pulses.
      - minor
      - Each pulse has its own controlled delay.
-     - ``cells/dll.spice`` has one loop for each pulse; the six corners are pending
-       ``project:bench:dll``
+     - ``cells/dll.spice`` has one loop for each pulse; on ``benches/dll.sp`` one loop's pulse
+       still moves the other's (see the attempts page), pending ``project:bench:dll``
    * - 28
      - The CI time table undercounted the fault and start-up runs.
      - minor
@@ -331,7 +337,8 @@ reference were revised. Findings 13 to 15 are the three cases above.
      - A small fixed step cannot cross the range in time.
      - major
      - A step of about 100 ns, or a correction proportional to S2 - S1.
-     - The pump gives a fixed step; its size in time is not measured yet, pending
+     - The pump gives a fixed step, which ``benches/dll.sp`` reads as 9.2 to 11.1 mV a
+       period (about 0.1 us at tt_27); the run from a clamp is issue 16's, pending
        ``project:bench:dll``
    * - 30
      - Shared window circuits collide when the controls start far apart.

@@ -6,9 +6,10 @@ for each pulse. The MP1 pulse (``TOP``) is timed from the rising CLK edge and be
 the OSC_IN bottom, and the MN1 pulse (``BOT``) is timed from the falling edge and belongs to
 the OSC_IN top. Each loop measures its own pulse against OSC_IN, so the comparator's delay,
 offset and reference error lie inside the loop. The cell is a schematic in
-``cells/dll.spice``. It has run opened on an ideal CLK, but it has not yet given a clean
-closed-loop record on the resonator, so every figure of the specification that depends on
-it stands in ``signoff/pending``.
+``cells/dll.spice``. It runs opened on an ideal CLK, and the dll bench closes it on
+``zc_comp`` and the resonator, where it misses the pulse centre. Every figure of the
+specification that depends on it stands in ``signoff/pending``, and the attempts to close
+it are recorded in ``doc/dll_attempts.rst``.
 
 Ports
 -----
@@ -48,9 +49,9 @@ Each period of a loop runs these steps:
 3. A StrongARM latch decides S1 against S2 two gates after S2 has opened. A pfet latch
    serves the MP1 loop, whose samples sit near the OSC_IN bottom, and an nfet latch the MN1
    loop. The decision runs a pump of about three units into VC for the 3 us of the pump
-   ramp,
-   up when the pulse is early and down when it is late. The end of the pump ramp closes the
-   window.
+   ramp, up when the pulse is early and down when it is late. The pump's two sources are
+   w=1.5, l=4 on VBP and on VBN, so a step moves VC by about 10 mV, or 0.1 us of delay, at
+   tt_27. The end of the pump ramp closes the window.
 
 ``zc_comp`` takes its reference's samples from the loop. TRA falls at the start of the MP1
 pulse and rises again when that window closes, and TRB does the same for the MN1 pulse, so
@@ -90,23 +91,52 @@ A = 0.39 V and d + T_ON/2 = 3.65 us. The two delays differ by 50 to 170 ns from 
 period, more than their matching would give, which points to the simulator's step at the
 detectors' snap rather than to the circuit.
 
+With the matched pump and the detectors armed by W (attempt 2 on the attempts page), the
+deck now steps at 5 ns at most, and ``--at vc=0.5,0.9`` gives a pulse centre of -3.09 and
++0.82 us, S1 - S2 of +271.6 and -88.8 mV, and 1089 and 1096 fC for both loops. At the old
+20 ns step the second d at 0.9 V ended in the same step as T_ON.
+
 Before the latch was clocked two gates after S2 opened, its kickback reached S2 while S2's
 gate was still closing, and the zero of the decision lay 0.59 us early.
+
+Closed-loop bench
+-----------------
+
+``benches/dll.sp`` drives ``zc_comp`` and ``dll`` from ``bias`` on the resonator test load,
+with a behavioural switch of 1 kOhm from OSC_DRV to VDDL while TOP is high and one to VSSL
+while BOT is high, at VSUP = 0.8 V. The resonator starts at the full-settling swing with
+OSC_DRV at a top peak. The bench runs in two parts:
+
+1. The lock search. Each short run of four cycles holds both controls through bench
+   switches and opens the drive switches, so a pulse far from its peak cannot upset the
+   swing. It measures each pulse's error from its OSC_IN extreme, each loop's decision
+   variable at its latch's clock, and the drift of LP per cycle. Runs at 0.5 and 0.9 V
+   place each control near its pulse's zero, and two runs 30 mV apart there give the zero of
+   each decision and of LP's drift by secant. A decision that does not fall as its control
+   rises ends the search without figures.
+2. The record. The controls and LP start at their zeros with the hold switches open, and
+   three warm-up cycles are followed by 40 recorded ones. The deck prints the charge per
+   cycle of each supply, and ``hosprim dll post`` reads the pulse centres of the record
+   against the OSC_DRV peaks.
+
+``make dll-check`` runs the bench at the six corners and writes its table with ``hosprim dll
+check``.
+
+The bench at the six corners found no lock at four corners and a record that misses at the
+other two (centre errors of 15.9 and 46.6% of T). The table and the analysis are on the
+attempts page. One run with its record takes about 26 minutes on one core at its default step of 5 ns.
 
 State and misses
 ----------------
 
 These are open and stand in ``signoff/pending``:
 
-- Power: the two loops draw about 1000 fC per cycle against 243 fC (8 nA). Some forty
-  plain gates switch in each loop's window, at 5 to 7 fC each, and each detector costs 10
-  to 20 fC.
-- Closed loop: with ``zc_comp`` and the resonator, and both controls held at 0.7 V, some
-  periods held an extra window, and looser simulator tolerances dropped or doubled more.
-  A pulse placed near an OSC_IN crossing flips the comparator through its feedthrough,
-  which is expected away from lock, so the closed record waits for the shooting of the
-  controls to their lock values.
-- Simulation time: about 11 s a period on one core at tt_27, so a dll run with its
-  shooting would take some 10 minutes against the 15 s that the CI table gives an osc run.
-- The dll bench, ``make dll-check``, the second simulation of the lock, the
-  ``loop_sense_swap`` fault and the other five corners are not built or run.
+- Pulse centre: the loop misses at every corner on the dll bench (see the attempts page).
+- Power: the two loops draw 1004 to 1072 fC per cycle on the bench against 243 fC (8 nA).
+  Some forty plain gates switch in each loop's window, at 5 to 7 fC each, and each detector
+  costs 10 to 20 fC.
+- Simulation time: about 25 s a period on one core at the 5 ns step that the latches need,
+  so ``make dll-check`` is not part of ``make test``, and ``loop_sense_swap`` runs only at a
+  release.
+- The second simulation of the lock waits for a lock at tt_27
+  (``tests/test_dll_lock.py`` keeps it as a listed miss).

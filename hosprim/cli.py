@@ -311,3 +311,7 @@ main.add_command(model_group)
 from .chain_cli import chain_group  # noqa: E402
 
 main.add_command(chain_group)
+
+from .dll_cli import dll_group  # noqa: E402
+
+main.add_command(dll_group)

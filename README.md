@@ -61,6 +61,8 @@ project today.
 | `hosprim model resonator -o FILE` | writes the resonator test load with its start-state source (`benches/lib/resonator.sp`) |
 | `hosprim chain summary FOLDER` | the reference error's mean, sigma and systematic plus 3 sigma, the time constant and the delays over the Monte Carlo runs of the chain bench, against 2 mV and 0.77 to 2 ms; exits 1 on a miss (a sample without a steady value or without figures counts as one) and 2 when a run or its log is missing |
 | `hosprim chain centre WAVE --period T --mid V --half V` | the error of each switch pulse's centre from a quarter period after the OSC_IN crossing before it (falling for `top`, rising for `bot`) in percent of the period, read from a `wrdata` file written with `wr_singlescale` and `wr_vecnames`. It prints each output's worst and mean error, their skew and `centre_err_pct`, and exits 2 on a bad file or an output without pulses |
+| `hosprim dll post [WAVE]` | the pulse timing bench's post script: each pulse centre of the 40-cycle record against its OSC_DRV peak (the midpoint of the two mean-level crossings around it), printing `centre_err_pct`, `skew_pct`, each output's worst and mean error, the peaks without a pulse, the extra pulses, `ref_err_mv` and each control's mean and step per period; WAVE defaults to `wave.txt` in `$SIGNOFF_DIR`, and a missing or garbled file exits 2 |
+| `hosprim dll check FOLDER` | each corner's dll run from `signoff sim ... dll --out FOLDER` against 3% of T, with the charges per cycle against 243 fC for the loop and 167 fC for the comparator cell; exits 1 when a corner misses or its run gave no figures, and 2 when a log is missing |
 
 The comparator's input pair is drawn with:
 
@@ -242,7 +244,8 @@ and the phases of the low-pass made from the sample inputs TRA and TRB. Their de
 and the reference error are in `doc/comparator.rst`. Until they are laid out, the offset
 rows of the specification are simulated on their schematics. `dll` is the peak-locked
 pulse timing, one loop for each switch pulse, described in `doc/dll.rst`. It is a schematic
-in development that has not yet run closed on the resonator.
+that misses the pulse centre on the resonator, and its attempts are recorded in
+`doc/dll_attempts.rst`.
 
 The design benches have no row of the specification, so `signoff run` lists them without
 running them. `signoff sim signoff/pulsedrv.toml BENCH --schematic` runs one
@@ -257,11 +260,16 @@ at the six corners and prints what it measures; `tests/test_chain.py` runs `chai
 | `benches/chain.sp` | `zc_comp` | the delay from each crossing to CLK, CLK's edges, the reference error `ref_err_mv` and time constant `tau_ms` from shooting, with ideal TRA and TRB at the peaks, and the charge per cycle of the comparator, its output stages and the reference |
 | `benches/lp_peak.sp` | `zc_lp` | reference error and time constant with the samples placed from the peaks by ideal phases |
 | `benches/dll_open.sp` | `dll` | the MP1 loop opened, its control held at `vc`, on an ideal CLK: the controlled delay, both delays d, T_ON, the pump time, the pulse centre from the OSC_IN bottom, S1 - S2 and the decision, and the loops' charge per cycle |
+| `benches/dll.sp` | `zc_comp`, `dll` | the comparator cell and the loop on the resonator with ideal 1 kOhm switches: the lock search of both controls and LP, then 3 warm-up cycles and a 40-cycle record with the charge per cycle of the bias, the comparator cell and the loop; `hosprim dll post` adds the record's pulse centre figures |
 
 `make chain-mc` runs `chain` and `lp_peak` over 40 mismatch samples at each corner (about
 25 minutes on 7 cores) and writes their tables with
 `hosprim chain summary build/chain_mc` and `hosprim chain summary build/peak_mc --bench lp_peak`.
 The target is not part of `make test`.
+
+`make dll-check` runs `dll` at the six corners and tabulates them with `hosprim dll check
+build/dll_check`. One run takes about 26 minutes on one core, so the target is not part of
+`make test` either (see `signoff/pending`, `project:dll:sim_time`).
 
 The figures are from `signoff run signoff/pulsedrv.toml -v` on the layouts built by `make`
 at the commit that added this table.
@@ -281,6 +289,7 @@ layout or by hosprim, so LVS compares two independent descriptions.
 | `model_parallel` | Co1 and Co2 in parallel in the model's C_L | `make model-check` |
 | `pair_shrink_offset` | device A of `zc_pair` 30% narrower in the schematic | the offset_bound row |
 | `lp_phase_swap` | CSA of `zc_lp` shares with LP in the phase in which it tracks OSC_IN | `make lp-check` |
+| `loop_sense_swap` | the MP1 loop's latch outputs exchanged at its pump | `make dll-check DLL_CORNERS=tt_27`, at a release only; not judged yet, because the clean loop misses too |
 
 The symmetry figure was compared once with a hand calculation. Under `routing_asym`,
 `signoff extract signoff/pulsedrv.toml zc_pair` followed by `hosprim symmetry` gives DA
@@ -323,7 +332,8 @@ Oscillation benches take their resonator and its start state from `benches/lib/r
 `doc/model.rst` describes the model and its comparison with ngspice.
 `doc/comparator.rst` describes the bias reference, the comparator core, the low-pass
 reference and the comparator cell, with their offset, delay and reference error.
-`doc/dll.rst` describes the pulse timing loop and its opened-loop figures.
+`doc/dll.rst` describes the pulse timing loop, its opened-loop figures and its bench on the
+resonator. `doc/dll_attempts.rst` records the attempts to close it.
 `doc/timer_attempts.rst` keeps the record of the first pulse-timing design, a
 quarter-period timer with two one-shots, with its measured figures and each attempt at
 its budget.
