@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .centre import crossings, pulse_centres, read_wave
+from .centre import crossings, pulse_centres, read_wave, worst
+from .chain import CORNERS
 from .spice import SpiceError, read_measures
 
 # limit of the pulse centre rows, in percent of the period
@@ -15,7 +16,6 @@ CENTRE_MAX_PCT = 3.0
 # budgets of the Budgets section at 32.95 kHz: 8 nA for the loop, 5.5 nA for the comparator cell
 LOOP_BUDGET_FC = 243.0
 COMP_BUDGET_FC = 167.0
-CORNERS = ("tt_27", "tt_85", "ss_27", "ss_85", "ff_27", "ff_85")
 # figures that the deck prints before the record is measured
 DECK_FIGURES = ("shoot_runs", "vtop_lock", "vbot_lock", "lp_lock", "tau_ms", "bias_fc", "comp_fc", "loop_fc")
 # figures that the post script adds from the record
@@ -58,11 +58,7 @@ def pulse_errors(centres, peaks, period):
         return PulseErrors(np.array([]), len(peaks), 0)
 
     # pair each pulse with its nearest peak
-    index = np.clip(np.searchsorted(peaks, centres), 1, len(peaks) - 1) if len(peaks) > 1 else np.zeros(len(centres), int)
-    if len(peaks) > 1:
-        left = peaks[index - 1]
-        right = peaks[index]
-        index = np.where(np.abs(centres - left) <= np.abs(centres - right), index - 1, index)
+    index = np.argmin(np.abs(centres[:, None] - peaks[None, :]), axis=1)
     errors = 100 * (centres - peaks[index]) / period
 
     # a peak with no pulse near it, and a peak with more than one
@@ -112,7 +108,7 @@ def record_figures(wave, period, half, start, stop=math.inf, top="v(top)", bot="
     for role, result in found.items():
         if not len(result.errors):
             raise SpiceError(f"{wave}: no {role} pulse in the record")
-        figures[f"{role}_worst_pct"] = float(result.errors[np.argmax(np.abs(result.errors))])
+        figures[f"{role}_worst_pct"] = worst(result.errors)
         figures[f"{role}_mean_pct"] = float(result.errors.mean())
     figures["centre_err_pct"] = max(abs(figures["top_worst_pct"]), abs(figures["bot_worst_pct"]))
     figures["skew_pct"] = figures["top_mean_pct"] - figures["bot_mean_pct"]
@@ -122,10 +118,9 @@ def record_figures(wave, period, half, start, stop=math.inf, top="v(top)", bot="
 
     # each control between its own pumps: the MP1 one half a period after the tops, the
     # MN1 one at the tops
-    count = int(math.floor((stop - start) / period))
-    for name, column, offset in (("vtop", controls[0], 0.5), ("vbot", controls[1], 0.0)):
-        first_sample = start + period * (offset if offset else 1.0)
-        level, step = control_figures(time, columns[column], first_sample, period, count - 1)
+    count = int(math.floor((stop - start) / period)) - 1
+    for name, column, offset in (("vtop", controls[0], 0.5), ("vbot", controls[1], 1.0)):
+        level, step = control_figures(time, columns[column], start + offset * period, period, count)
         figures[f"{name}_mean"] = level
         figures[f"{name}_step_mv"] = 1000 * step
     return figures

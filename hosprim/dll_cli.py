@@ -6,14 +6,10 @@ from pathlib import Path
 
 import click
 
-from .dll import CORNERS, NO_LOCK, check_corners, record_figures
+from .chain_cli import corner_names, fail
+from .dll import COMP_BUDGET_FC, CORNERS, LOOP_BUDGET_FC, NO_LOCK, check_corners, record_figures
 from .model import resonator
 from .spice import SpiceError
-
-
-def fail(message):
-    click.echo(f"error: {message}", err=True)
-    sys.exit(2)
 
 
 @click.group("dll")
@@ -67,11 +63,8 @@ def check(folder, corners, out):
     FOLDER is the --out folder of `signoff sim signoff/pulsedrv.toml dll --schematic`. Exits 1
     when a corner misses, a run without figures included, and 2 when a log is missing.
     """
-    names = [c.strip() for c in corners.split(",") if c.strip()]
-    if not names:
-        fail("--corners names no corner")
     try:
-        table, misses, over = check_corners(folder, names)
+        table, misses, over = check_corners(folder, corner_names(corners))
     except SpiceError as error:
         fail(str(error))
     click.echo(table)
@@ -79,7 +72,7 @@ def check(folder, corners, out):
         out.parent.mkdir(parents=True, exist_ok=True)
         out.write_text(table + "\n")
     if over:
-        click.echo(f"over budget (loop 243 fC, comparator cell 167 fC) at {', '.join(over)}")
+        click.echo(f"over budget (loop {LOOP_BUDGET_FC:g} fC, comparator cell {COMP_BUDGET_FC:g} fC) at {', '.join(over)}")
     if misses:
         click.echo(f"MISS pulse centre at {', '.join(misses)}")
         sys.exit(1)
