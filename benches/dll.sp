@@ -2,22 +2,28 @@ dll: the comparator cell and the pulse timing loop on the resonator with ideal 1
 * TOP closes a switch from OSC_DRV to VDDL and BOT one to VSSL, at VSUP. The resonator
 * starts at the full-settling swing with OSC_DRV at a top peak.
 *
-* Lock search. Each short run of four cycles holds both controls through the hold
-* switches, opens the drive switches and lets LP run from its start. It takes each pulse's
-* error from the OSC_IN extreme, each loop's decision variable at its latch's clock
-* (positive lengthens the delay), both averaged over cycles 2 and 3, and LP's drift per
-* cycle from cycle 1 to cycle 4. Two runs at 0.5 and 0.9 V give the zero of each pulse's
-* error, which is linear in its control far beyond the window's reach, and two runs 30 mV
-* apart around it give the zero of each decision. LP's zero is the secant of the last two
-* runs as well. A decision that does not fall as its control rises, or a drift that does not
-* fall as LP rises, prints no lock. tau_ms follows from the last secant slope of LP.
+* Lock search. Each of three short runs of four cycles holds both controls through the hold
+* switches, opens the drive switches and lets LP run from its start. In cycles 2 and 3 it
+* measures each loop's controlled delay (the rising CLK edge to the MP1 loop's E0, and that
+* E0 to the MN1 loop's E0) and each pulse's error from the nearest OSC_IN extreme of its
+* kind, wrapped into half a period. A loop locks where its delay is the measured delay less
+* its pulse's error; the MN1 pulse also moves with the MP1 loop's E0, so its delay's target
+* adds the MP1 pulse's error back. The delay is linear in its control, so run 0 at 0.3 V, run 1 at
+* the control scaled by the ratio of the two delays, and the secant of both place run 2.
+* LP's drift per cycle over cycles 1 to 4 in runs 1 and 2, started 10 mV apart, gives LP's
+* zero and tau_ms. Each run also reads each loop's decision variable at its latch's clock
+* (S1 - S2 for MP1, S2 - S1 for MN1, positive lengthens), and the secant of runs 1 and 2
+* gives the opened loop's zero (vtop_dec, vbot_dec), against which the record's controls
+* are compared.
 *
-* Record. The controls and LP start at their zeros with the hold switches open, and three
-* warm-up cycles are followed by a record of 40. The post script reads the record's pulse
-* centres against the OSC_DRV peaks from wave.txt.
+* Record. The controls start at the secant of runs 1 and 2 and LP at its zero, with the hold
+* switches open, and the loop runs free for 3 warm-up cycles and a record of 40. The post
+* script reads the record's pulse centres against the OSC_DRV peaks from wave.txt, the cycle
+* from which every pulse stays within 3% of T (lock_cycles), and whether CLK fell in every
+* period.
 .include benches/lib/resonator.sp
 .param vmid={vdd/2}
-.param lp0={vdd/2} vtop0=0.85 vbot0=0.85 hold=1 maxstep=5n
+.param lp0={vdd/2} vtop0=0.45 vbot0=0.45 hold=1 maxstep=5n
 Vbias vdd_bias 0 {vdd}
 Vcomp vdd_comp 0 {vdd}
 Vloop vdd_loop 0 {vdd}
@@ -53,63 +59,59 @@ Shb vbot hold_bot hold 0 swhold
 
 .ic v(osc_drv)={vmid+res_vstart/2} v(osc_in)={vmid-res_in_gain*res_vstart/2} v(xcomp.lp)={lp0}
 + v(vtop)={vtop0} v(vbot)={vbot0}
-* The step is held to maxstep. At 40 to 100 ns a step across a snap in one loop now and then
-* left a latch of the other loop in its wrong state; at 20 ns it still threw a latch of the
-* MN1 loop to its metastable point at ff_85, which 5 ns did not (doc/dll_attempts.rst).
-.options method=gear chgtol=1e-16
+* The step is held to maxstep, and chgtol is set far below the default, which is larger
+* than the charge on the loop's ramps and would let the step control ignore them. rshunt
+* ties every node to ground through 100 TOhm (18 fA at VDD): without
+* it the solver left the nodes between series devices at up to -3.4 V in a step where
+* another block switched, and full-rail latches of the loop changed state with no input.
+* At 1 TOhm the shunts on the bias reference's resistor string moved VBP by 30 mV.
+* The step limit is 5 ns: at 20 and 50 ns, with the shunts in place, a latch of one loop
+* was still set in a step in which the other loop's window closed (ff_27, tt_85).
+.options method=gear chgtol=1e-16 rshunt=1e14
 .csparam per={res_tper}
 .csparam half={vdd/2}
 .csparam maxstep={maxstep}
 
 .control
 set num_threads=1
-* starts, pulse errors (us), decisions (V) and LP drifts (V per cycle) of the four runs
-let xt = vector(4)
-let xb = vector(4)
-let xl = vector(4)
-let et = vector(4)
-let eb = vector(4)
-let ft = vector(4)
-let fb = vector(4)
-let fl = vector(4)
-let xt[0] = 0.5
-let xb[0] = 0.5
+* starts, delays (us), target delays (us) and LP drifts (V per cycle) of the three runs
+let xt = vector(3)
+let xb = vector(3)
+let xl = vector(3)
+let dt = vector(3)
+let db = vector(3)
+let gt = vector(3)
+let gb = vector(3)
+let vt = vector(3)
+let vb = vector(3)
+let fl = vector(3)
+let xt[0] = 0.3
+let xb[0] = 0.3
 let xl[0] = half
-let xt[1] = 0.9
-let xb[1] = 0.9
-let xl[1] = half + 0.01
+let xl[1] = half
+let xl[2] = half + 0.01
 let n = 0
 let ok = 1
-while n < 4
-  if n = 2
-    * coarse step: the zero of each pulse's error, which keeps its sense in its control
-    * far beyond the window's reach
-    let xt[2] = xt[1] - et[1]*(xt[1] - xt[0])/(et[1] - et[0])
-    let xb[2] = xb[1] - eb[1]*(xb[1] - xb[0])/(eb[1] - eb[0])
-    let xl[2] = xl[1] - fl[1]*(xl[1] - xl[0])/(fl[1] - fl[0])
-    if xt[2] < 0.05
-      let xt[2] = 0.05
-    end
-    if xb[2] < 0.05
-      let xb[2] = 0.05
-    end
-    if xt[2] > 1.3
-      let xt[2] = 1.3
-    end
-    if xb[2] > 1.3
-      let xb[2] = 1.3
-    end
-    if xl[2] > xl[1] + 0.03
-      let xl[2] = xl[1] + 0.03
-    end
-    if xl[2] < xl[1] - 0.03
-      let xl[2] = xl[1] - 0.03
-    end
+while n < 3
+  if n = 1
+    let xt[1] = xt[0]*gt[0]/dt[0]
+    let xb[1] = xb[0]*gb[0]/db[0]
   end
-  if n = 3
-    let xt[3] = xt[2] + 0.03
-    let xb[3] = xb[2] + 0.03
-    let xl[3] = xl[2] + 0.005
+  if n = 2
+    let xt[2] = xt[1] + (gt[1] - dt[1])*(xt[1] - xt[0])/(dt[1] - dt[0])
+    let xb[2] = xb[1] + (gb[1] - db[1])*(xb[1] - xb[0])/(db[1] - db[0])
+  end
+  if xt[n] < 0.02
+    let xt[n] = 0.02
+  end
+  if xb[n] < 0.02
+    let xb[n] = 0.02
+  end
+  if xt[n] > 0.88
+    let xt[n] = 0.88
+  end
+  if xb[n] > 0.88
+    let xb[n] = 0.88
   end
   let a = xt[n]
   let b = xb[n]
@@ -126,120 +128,157 @@ while n < 4
   meas tran lp_last find v(xcomp.lp) at=$&tstop
   let fl[n] = (lp_last - lp_first)/3
 
-  * in cycles 2 and 3, each pulse against the OSC_IN extreme after the CLK edge that
-  * starts it, and the decision at its latch's clock; a cycle in which a loop has no
-  * window is left out, and a run in which it has none at all ends the search
+  * In cycles 2 and 3, each pulse against the OSC_IN extreme of its kind around its centre:
+  * the bottom between the last fall before the MP1 pulse and the rise after it, the top
+  * between the last rise before the MN1 pulse and the fall after it, each error wrapped
+  * into half a period. A cycle without both pulses is left out, and a run without one ends
+  * the search.
+  let sum_dt = 0
+  let sum_db = 0
   let sum_et = 0
   let sum_eb = 0
-  let sum_ft = 0
-  let sum_fb = 0
-  let got_top = 0
-  let got_bot = 0
+  let sum_vt = 0
+  let sum_vb = 0
+  let got = 0
   let k = 2
   while k < 4
     let from = (k - 1)*per
     let up_edge = -1
-    let in_fall = -1
-    let in_rise = -1
+    let e0_top = -1
+    let e0_bot = -1
     let top_on = -1
     let top_off = -1
-    let ev_top = -1
-    let s1_top = -1
-    let s2_top = -1
-    meas tran up_edge when v(clk)=half rise=1 from=$&from
-    meas tran in_fall when v(osc_in)=$&c fall=1 from=$&up_edge
-    meas tran in_rise when v(osc_in)=$&c rise=1 from=$&in_fall
-    meas tran top_on when v(top)=half rise=1 from=$&up_edge
-    meas tran top_off when v(top)=half fall=1 from=$&top_on
-    meas tran ev_top when v(xdll.evt)=half rise=1 from=$&top_off
-    meas tran s1_top find v(xdll.s1t) at=$&ev_top
-    meas tran s2_top find v(xdll.s2t) at=$&ev_top
-    if up_edge > 0 & in_fall > 0 & in_rise > 0 & top_on > 0 & top_off > 0 & ev_top > 0 & s1_top > 0 & s2_top > 0
-      let sum_et = sum_et + 1e6*((top_on + top_off)/2 - (in_fall + in_rise)/2)
-      let sum_ft = sum_ft + s1_top - s2_top
-      let got_top = got_top + 1
-    end
-    let from = from + per/2
-    let down_edge = -1
-    let in_rise = -1
-    let in_fall = -1
     let bot_on = -1
     let bot_off = -1
-    let ev_bot = -1
-    let s1_bot = -1
-    let s2_bot = -1
-    meas tran down_edge when v(clk)=half fall=1 from=$&from
-    meas tran in_rise when v(osc_in)=$&c rise=1 from=$&down_edge
-    meas tran in_fall when v(osc_in)=$&c fall=1 from=$&in_rise
-    meas tran bot_on when v(bot)=half rise=1 from=$&down_edge
+    let in_fall = -1
+    let in_rise = -1
+    let in_rise2 = -1
+    let in_fall2 = -1
+    let ck_top = -1
+    let ck_bot = -1
+    meas tran up_edge when v(clk)=half rise=1 from=$&from
+    meas tran e0_top when v(xdll.tript)=half rise=1 from=$&up_edge
+    meas tran e0_bot when v(xdll.tripn)=half rise=1 from=$&e0_top
+    meas tran top_on when v(top)=half rise=1 from=$&e0_top
+    meas tran top_off when v(top)=half fall=1 from=$&top_on
+    meas tran bot_on when v(bot)=half rise=1 from=$&e0_bot
     meas tran bot_off when v(bot)=half fall=1 from=$&bot_on
-    meas tran ev_bot when v(xdll.evb)=half rise=1 from=$&bot_off
-    meas tran s1_bot find v(xdll.s1b) at=$&ev_bot
-    meas tran s2_bot find v(xdll.s2b) at=$&ev_bot
-    if down_edge > 0 & in_rise > 0 & in_fall > 0 & bot_on > 0 & bot_off > 0 & ev_bot > 0 & s1_bot > 0 & s2_bot > 0
-      let sum_eb = sum_eb + 1e6*((bot_on + bot_off)/2 - (in_rise + in_fall)/2)
-      let sum_fb = sum_fb + s2_bot - s1_bot
-      let got_bot = got_bot + 1
+    meas tran ck_top when v(xdll.ckt)=half rise=1 from=$&top_off
+    meas tran ck_bot when v(xdll.ckn)=half rise=1 from=$&bot_off
+    if up_edge > 0 & e0_top > 0 & e0_bot > 0 & top_on > 0 & top_off > 0 & bot_on > 0 & bot_off > 0
+      let centre_top = (top_on + top_off)/2
+      let centre_bot = (bot_on + bot_off)/2
+      let look_top = centre_top - per
+      let look_bot = centre_bot - per
+      meas tran in_fall when v(osc_in)=$&c fall=last from=$&look_top to=$&centre_top
+      meas tran in_rise when v(osc_in)=$&c rise=1 from=$&in_fall
+      meas tran in_rise2 when v(osc_in)=$&c rise=last from=$&look_bot to=$&centre_bot
+      meas tran in_fall2 when v(osc_in)=$&c fall=1 from=$&in_rise2
+    end
+    if up_edge > 0 & e0_top > 0 & e0_bot > 0 & top_off > 0 & bot_off > 0 & in_fall > 0 & in_rise > 0 & in_rise2 > 0 & in_fall2 > 0 & ck_top > 0 & ck_bot > 0
+      meas tran s1_top find v(xdll.s1t) at=$&ck_top
+      meas tran s2_top find v(xdll.s2t) at=$&ck_top
+      meas tran s1_bot find v(xdll.s1n) at=$&ck_bot
+      meas tran s2_bot find v(xdll.s2n) at=$&ck_bot
+      let err_top = 1e6*(centre_top - (in_fall + in_rise)/2)
+      let err_bot = 1e6*(centre_bot - (in_rise2 + in_fall2)/2)
+      let half_us = 0.5e6*per
+      if err_top > half_us
+        let err_top = err_top - 2*half_us
+      end
+      if err_bot > half_us
+        let err_bot = err_bot - 2*half_us
+      end
+      let sum_dt = sum_dt + 1e6*(e0_top - up_edge)
+      let sum_db = sum_db + 1e6*(e0_bot - e0_top)
+      let sum_et = sum_et + err_top
+      let sum_eb = sum_eb + err_bot
+      let sum_vt = sum_vt + s1_top - s2_top
+      let sum_vb = sum_vb + s2_bot - s1_bot
+      let got = got + 1
     end
     let k = k + 1
   end
-  if got_top = 0 | got_bot = 0
-    echo "lock search did not converge: search run $&n has no whole window of the MP1 pulse ($&got_top cycles) or of the MN1 pulse ($&got_bot cycles)"
+  if got = 0
+    echo "lock search did not converge: search run $&n has no cycle with both pulses"
     let ok = 0
-    let got_top = 1
-    let got_bot = 1
+    let got = 1
   end
-  let et[n] = sum_et/got_top
-  let eb[n] = sum_eb/got_bot
-  let ft[n] = sum_ft/got_top
-  let fb[n] = sum_fb/got_bot
-  let etn = et[n]
-  let ebn = eb[n]
-  let ftn = ft[n]
-  let fbn = fb[n]
+  let dt[n] = sum_dt/got
+  let db[n] = sum_db/got
+  let gt[n] = (sum_dt - sum_et)/got
+  let gb[n] = (sum_db - sum_eb + sum_et)/got
+  let vt[n] = sum_vt/got
+  let vb[n] = sum_vb/got
+  let dtn = dt[n]
+  let dbn = db[n]
+  let etn = sum_et/got
+  let ebn = sum_eb/got
   let fln = fl[n]
-  echo "search $&n vtop $&a vbot $&b lp $&c top_err_us $&etn bot_err_us $&ebn decision_top $&ftn decision_bot $&fbn lp_drift $&fln"
+  let vtn = vt[n]
+  let vbn = vb[n]
+  echo "search $&n vtop $&a vbot $&b lp $&c delay_top_us $&dtn delay_bot_us $&dbn top_err_us $&etn bot_err_us $&ebn decision_top $&vtn decision_bot $&vbn lp_drift $&fln"
   destroy all
   let n = n + 1
   if n = 2
-    if et[1] = et[0] | eb[1] = eb[0] | fl[1] = fl[0]
-      echo "lock search did not converge: a pulse's error or LP's drift did not change between the first two runs"
+    if dt[1] = dt[0] | db[1] = db[0]
+      echo "lock search did not converge: a loop's delay did not change between the first two runs"
       let ok = 0
     end
   end
   if ok = 0
-    let n = 4
+    let n = 3
   end
 end
 
-* fine step: the zero of each decision from the last two runs
-* each decision must fall as its control rises, and the drift as LP rises
+* each delay must rise with its control, and LP's drift fall as LP rises
 if ok = 1
-  let st = (ft[3] - ft[2])/(xt[3] - xt[2])
-  let sb = (fb[3] - fb[2])/(xb[3] - xb[2])
-  let sl = (fl[3] - fl[2])/(xl[3] - xl[2])
-  if st >= 0 | sb >= 0 | sl >= 0
-    echo "lock search did not converge: a decision or the drift does not fall as its start rises"
+  let st = (dt[2] - dt[1])/(xt[2] - xt[1] + 1e-9)
+  let sb = (db[2] - db[1])/(xb[2] - xb[1] + 1e-9)
+  let sl = (fl[2] - fl[1])/(xl[2] - xl[1])
+  if st <= 0 | sb <= 0 | sl >= 0
+    echo "lock search did not converge: a delay does not rise with its control, or LP's drift does not fall"
     let ok = 0
   end
 end
 
 if ok = 1
-  let vtop_lock = xt[3] - ft[3]/st
-  let vbot_lock = xb[3] - fb[3]/sb
-  let lp_lock = xl[3] - fl[3]/sl
+  let vtop_lock = xt[2] + (gt[2] - dt[2])/st
+  let vbot_lock = xb[2] + (gb[2] - db[2])/sb
+  let lp_lock = xl[2] - fl[2]/sl
   let tau_ms = -1000*per/sl
-  echo "shoot_runs = 4"
+  let vtop_dec = xt[2] - vt[2]*(xt[2] - xt[1])/(vt[2] - vt[1] + 1e-12)
+  let vbot_dec = xb[2] - vb[2]*(xb[2] - xb[1])/(vb[2] - vb[1] + 1e-12)
+  let delay_top_us_per_v = st
+  let delay_bot_us_per_v = sb
+  if vtop_lock < 0.02
+    let vtop_lock = 0.02
+  end
+  if vbot_lock < 0.02
+    let vbot_lock = 0.02
+  end
+  if vtop_lock > 0.88
+    let vtop_lock = 0.88
+  end
+  if vbot_lock > 0.88
+    let vbot_lock = 0.88
+  end
+  echo "shoot_runs = 3"
   echo "vtop_lock = $&vtop_lock"
   echo "vbot_lock = $&vbot_lock"
   echo "lp_lock = $&lp_lock"
   echo "tau_ms = $&tau_ms"
+  echo "vtop_dec = $&vtop_dec"
+  echo "vbot_dec = $&vbot_dec"
+  echo "delay_top_us_per_v = $&delay_top_us_per_v"
+  echo "delay_bot_us_per_v = $&delay_bot_us_per_v"
   alterparam vtop0 = $&vtop_lock
   alterparam vbot0 = $&vbot_lock
   alterparam lp0 = $&lp_lock
   alterparam hold = 0
   reset
   let tstop = 43*per
+  echo "sim_periods = 55"
   tran 5n $&tstop 0 $&maxstep
   let t3 = 3*per
   meas tran q_bias integ i(vbias) from=$&t3 to=$&tstop
@@ -253,11 +292,10 @@ if ok = 1
   echo "loop_fc = $&loop_fc"
   meas tran vtop_end find v(vtop) at=$&tstop
   meas tran vbot_end find v(vbot) at=$&tstop
-  echo "vtop_end = $&vtop_end"
-  echo "vbot_end = $&vbot_end"
   set wr_singlescale
   set wr_vecnames
-  wrdata wave.txt v(osc_in) v(osc_drv) v(top) v(bot) v(xcomp.lp) v(vtop) v(vbot)
+  wrdata wave.txt v(osc_in) v(osc_drv) v(top) v(bot) v(xcomp.lp) v(vtop) v(vbot) v(clk)
 end
+rusage
 .endc
 .end

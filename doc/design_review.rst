@@ -326,8 +326,9 @@ reference were revised. Findings 13 to 15 are the three cases above.
      - One controlled delay cannot serve both pulses.
      - minor
      - Each pulse has its own controlled delay.
-     - ``cells/dll.spice`` has one loop for each pulse; on ``benches/dll.sp`` one loop's pulse
-       still moves the other's (see the attempts page), pending ``project:bench:dll``
+     - First loop. It held one loop for each pulse, and on ``benches/dll.sp`` one loop's pulse
+       still moved the other's (see the attempts page). The second loop keeps a controlled
+       delay for each pulse and starts MN1's from the MP1 loop's E0 (finding 37)
    * - 28
      - The CI time table undercounted the fault and start-up runs.
      - minor
@@ -344,18 +345,77 @@ reference were revised. Findings 13 to 15 are the three cases above.
      - Shared window circuits collide when the controls start far apart.
      - major
      - Each pulse has its own loop: control, delay, window and clocked comparator.
-     - ``cells/dll.spice``; the run from opposite ends is pending ``project:bench:dll``
+     - First loop. The second loop keeps a whole loop for each pulse as well, so two windows
+       never share a circuit; the run from opposite ends is issue 16's, pending
+       ``project:bench:dll``
    * - 31
      - A clamp can hold a pulse at the wrong extreme.
      - major
      - The range stays under T/2, or the loop checks the side of S1.
-     - The boost ends a delay within a microsecond of the next CLK edge; the sweep of the
-       comparator delay from 4 to 19 us is pending ``project:bench:dll``
+     - The first loop's boost was retired with it. The second loop has the side check of
+       finding 34 (``benches/dll_side.sp``); the sweep of the comparator delay from 4 to 19 us
+       is issue 16's, pending ``project:bench:dll``
    * - 32
      - A hand-over criterion of 1% of T fails on the comparator offset alone.
      - minor
      - Every pulse within 3% of T at the hand-over and within 150 cycles from a clamp.
      - pending: ``pulsedrv:spec:startup``, ``project:bench:dll``
+
+
+Findings of the fourth review
+-----------------------------
+
+Findings 33 to 37 come from the plan's fourth review, after the first loop was replaced by a
+loop timed only from the rising CLK edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 32 8 32 25
+
+   * - #
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - 33
+     - SHORT still timed the falling CLK edge, so at ss it would drop the driver to start-up
+       every period.
+     - major
+     - SHORT times the interval between rising CLK edges, and CLK only has to fall before the
+       next rising edge.
+     - ``hosprim dll post`` counts the periods of the dll bench's record in which CLK did not
+       fall (``clk_unfallen``) and ``hosprim dll check`` misses a corner on one. SHORT comes
+       with the start-up logic, pending ``project:startup:short_half_period``
+   * - 34
+     - A clamp still held MP1 near the wrong extreme with a rising comparator delay of
+       19 us.
+     - major
+     - A control that meets its clamp with S1 on the wrong side walks away from the clamp
+       until S1 is on the right side, and the ranges are set in control volts.
+     - The side check of ``cells/dll.spice`` (``dll_side``) and ``benches/dll_side.sp`` with
+       ``make dll-side``; the runs are on the attempts page, pending ``project:dll:side_check``
+   * - 35
+     - A factor of two in delay per volt breaks the step line or the lock time.
+     - major
+     - The delay per volt stays within 15% across the range at every corner, or the
+       correction is proportional to S2 - S1.
+     - The opened sweep (``make dll-open``) at tt_27, ss_27 and ff_27, with the delay per volt
+       on the pulse timing loop page, pending ``project:dll:delay_per_volt``
+   * - 36
+     - The CI table could not carry the loop at the first loop's 7 to 25 s a period.
+     - major
+     - One period may cost at most 0.5 s on one core; the dll bench prints its seconds per
+       period and is compared with a run at a 5 ns step limit.
+     - ``sec_per_period`` of ``hosprim dll post`` and ``make dll-step``, pending
+       ``project:dll:sim_time``
+   * - 37
+     - A shared window generator collides at ss, where a late MN1 window is still open when
+       the next MP1 window starts.
+     - minor
+     - MP1's window takes precedence, and an open MN1 window is closed and counted as late.
+     - The second loop shares no window: each pulse has its own, and a loop ignores a start
+       that comes while its own window is open. The MN1 window must end before the next MP1
+       E0, which the dll bench checks at every corner as a pulse of every peak
 
 Findings 10, 16 and 17 and the comparator's share of finding 1 are held by the chain bench
 ``benches/chain.sp`` on ``zc_comp``, by ``benches/lp_peak.sp`` on ``zc_lp`` and by their

@@ -1,13 +1,18 @@
 Pulse timing loop attempts
 ==========================
 
-The pulse timing loop ``dll`` has not yet met the pulse-centre limit of 3% of T on the
-resonator. This page records each attempt to close it with ``zc_comp`` on the resonator test
-load, what was run and what it showed. The loop itself is described on the pulse timing loop
-page, and every open figure stands in ``signoff/pending``.
+The first pulse timing loop was replaced. It timed the MN1 pulse from the comparator's
+falling CLK edge, which comes 9.4 to 16.9 us after the crossing at the six corners and over
+20 us in some mismatch samples, its controlled delay grew from 13.5 to about 86 us per volt
+above 1 V, and its latches changed state within one simulator step with no input that could
+set them. It never locked on the dll bench. The second loop, now in ``cells/dll.spice``, times
+only from the rising CLK edge: MP1 from the edge and MN1 from the MP1 loop's E0. The pulse
+timing loop page describes it. This page records each attempt to close either loop on
+``zc_comp`` and the resonator test load, what was run and what it showed, and every open
+figure stands in ``signoff/pending``.
 
-Attempt 1: the cell as first drawn
-----------------------------------
+First loop, attempt 1: the cell as first drawn
+----------------------------------------------
 
 The cell of commit ffda168 was closed on ``zc_comp``, ``bias`` and the resonator with ideal
 1 kOhm switches, from development decks that were not committed. With both controls started
@@ -24,8 +29,8 @@ at 0.84 V at tt_27, most periods held one window, but:
   per period, because the comparator's falling delay grew by about as much per period, with
   LP started away from its steady value.
 
-Attempt 2: matched pump and detectors armed for the whole window
-----------------------------------------------------------------
+First loop, attempt 2: matched pump and detectors armed for the whole window
+----------------------------------------------------------------------------
 
 The pump's two sources are now w=1.5, l=4 on VBP and on VBN, one and a half units of the
 bias reference each, and the detectors of T_ON and of the pump ramp are armed by W for the
@@ -57,8 +62,8 @@ VC 0.9 V the second delay d ended in the same 20 ns step as T_ON, and ran its fu
 the simulation, so the bench takes a step limit (``maxstep``, 5 ns by default). On the bench at 5 ns a period takes about 25 s on one core, three to
 four times as long as at 100 ns.
 
-The dll bench at the six corners
---------------------------------
+The first loop on the dll bench at the six corners
+--------------------------------------------------
 
 ``signoff sim signoff/pulsedrv.toml dll --schematic --at maxstep=5n`` ran the bench with the
 cell of this attempt, and ``hosprim dll check`` gave:
@@ -95,8 +100,8 @@ The search runs themselves show why the loop does not lock:
 - The results depend on the simulator's step: the same first search run at tt_27 read an
   MP1 error of -4.45 us at 20 ns, -7.86 us at 5 ns and -10.37 us at 2 ns.
 
-What the next attempt must change
----------------------------------
+Why the first loop was replaced
+-------------------------------
 
 A loop that locks on this bench needs a delay that stays linear over its range, from about
 1 us up to T/2 at every corner; a search that cannot be thrown by a window far from its

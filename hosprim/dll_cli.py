@@ -7,7 +7,9 @@ from pathlib import Path
 import click
 
 from .chain_cli import corner_names, fail
-from .dll import COMP_BUDGET_FC, CORNERS, LOOP_BUDGET_FC, NO_LOCK, check_corners, record_figures
+from .dll import (COMP_BUDGET_FC, CORNERS, LOOP_BUDGET_FC, NO_LOCK, check_corners, record_figures,
+                  seconds_per_period)
+from .dll_side import CYCLES, FINAL_CYCLES, PERIOD, side_figures, side_reasons
 from .model import resonator
 from .spice import SpiceError
 
@@ -22,23 +24,28 @@ def dll_group():
 @click.option("--cycles", type=int, default=40, show_default=True, help="cycles in the record")
 @click.option("--warmup", type=int, default=3, show_default=True, help="cycles before the record")
 @click.option("--half", type=float, default=0.9, show_default=True, help="half swing of TOP and BOT in volts")
-def post(wave, cycles, warmup, half):
+@click.option("--log", type=click.Path(path_type=Path),
+              help="run.log that gives sec_per_period [default: run.log in $SIGNOFF_DIR without WAVE, none with it]")
+def post(wave, cycles, warmup, half, log):
     """Pulse centres of the record against the OSC_DRV peaks, from the bench's wave.txt.
 
     WAVE defaults to wave.txt in $SIGNOFF_DIR, where signoff runs the bench's post script.
     Prints centre_err_pct, skew_pct, each output's worst and mean error, the peaks without a
-    pulse, the extra pulses, ref_err_mv and each control's mean and median step. Without
-    WAVE, a run whose log says that its lock search failed prints that and no figures.
-    Exits 2 on a missing or garbled file or a record without pulses.
+    pulse, the extra pulses, ref_err_mv, each control's mean and median step, lock_cycles
+    (the first cycle of the run from which every pulse stays within 3% of T), clk_unfallen
+    (the periods of the record in which CLK did not fall) and sec_per_period (the run's
+    elapsed seconds over its sim_periods). Without WAVE, a run whose log says that its lock
+    search failed prints that and no figures. Exits 2 on a missing or garbled file, a record
+    without pulses or a log without the elapsed time or sim_periods.
     """
     if wave is None:
         folder = os.environ.get("SIGNOFF_DIR")
         if not folder:
             fail("no WAVE given and SIGNOFF_DIR is not set")
         wave = Path(folder) / "wave.txt"
+        log = log or Path(folder) / "run.log"
 
         # a run whose lock search failed writes no record, and says so in its log
-        log = Path(folder) / "run.log"
         if not wave.exists() and log.is_file() and NO_LOCK in log.read_text(errors="replace"):
             click.echo(f"no record: the {NO_LOCK}")
             return
@@ -47,6 +54,8 @@ def post(wave, cycles, warmup, half):
     try:
         period = resonator().period
         figures = record_figures(wave, period, half, warmup * period, (warmup + cycles) * period)
+        if log is not None:
+            figures["sec_per_period"] = seconds_per_period(log)
     except SpiceError as error:
         fail(str(error))
     for name, value in figures.items():
@@ -58,22 +67,61 @@ def post(wave, cycles, warmup, half):
 @click.option("--corners", default=",".join(CORNERS), show_default=True, help="comma-separated corners")
 @click.option("-o", "out", type=click.Path(path_type=Path), help="also write the table to this file")
 def check(folder, corners, out):
-    """Pulse centre (3% of T) of each corner's run, with the charges against their budgets.
+    """Pulse centre (3% of T) and CLK of each corner's run, with the charges against their budgets.
 
-    FOLDER is the --out folder of `signoff sim signoff/pulsedrv.toml dll --schematic`. Exits 1
-    when a corner misses, a run without figures included, and 2 when a log is missing.
+    FOLDER is the --out folder of `signoff sim signoff/pulsedrv.toml dll --schematic`. A
+    corner misses when a pulse centre lies over 3% of T from its peak, a peak has no pulse or
+    an extra one, or CLK did not fall in a period. Exits 1 when a corner misses, and 2 when a
+    corner's run cannot be read (a missing log or post.log, a missing, NaN or garbled figure,
+    or a failed lock search).
     """
-    try:
-        table, misses, over = check_corners(folder, corner_names(corners))
-    except SpiceError as error:
-        fail(str(error))
-    click.echo(table)
+    result = check_corners(folder, corner_names(corners))
+    click.echo(result.table)
     if out:
         out.parent.mkdir(parents=True, exist_ok=True)
-        out.write_text(table + "\n")
-    if over:
-        click.echo(f"over budget (loop {LOOP_BUDGET_FC:g} fC, comparator cell {COMP_BUDGET_FC:g} fC) at {', '.join(over)}")
-    if misses:
-        click.echo(f"MISS pulse centre at {', '.join(misses)}")
+        out.write_text(result.table + "\n")
+    if result.slowest:
+        corner, seconds = result.slowest
+        click.echo(f"slowest run: {seconds:.3g} s a simulated period at {corner}")
+    if result.over:
+        click.echo(f"over budget (loop {LOOP_BUDGET_FC:g} fC, comparator cell {COMP_BUDGET_FC:g} fC) at "
+                   f"{', '.join(result.over)}")
+    if result.misses:
+        click.echo(f"MISS pulse centre at {', '.join(result.misses)}")
+
+    # an unread corner outranks a miss, because it was never judged
+    if result.unread:
+        fail(f"no figures from {', '.join(result.unread)}; the table says why")
+    if result.misses:
         sys.exit(1)
     click.echo("PASS pulse centre at every corner")
+
+
+@dll_group.command("side")
+@click.argument("wave", type=click.Path(path_type=Path))
+@click.option("--cycles", type=int, default=CYCLES, show_default=True, help="cycles in the run")
+@click.option("--period", type=float, default=round(PERIOD * 1e6, 6), show_default=True, help="period of OSC_IN in us")
+@click.option("--half", type=float, default=0.9, show_default=True, help="half swing of TOP, BOT and WALK in volts")
+def side(wave, cycles, period, half):
+    """Side check of both loops from the wave.txt of benches/dll_side.sp.
+
+    Prints lock_cycles (the first cycle from which every TOP and BOT pulse lies within 3% of
+    T of its own OSC_DRV peak and every peak has a pulse, or the run's cycles if none),
+    each pulse's mean error over the last 10 cycles, wrong_extreme (1 when a pulse there lies
+    within T/4 of the other extreme), walk_cycles (the cycles in which either loop walked)
+    and the controls at the end of the run. Exits 1 when the run does not lock or holds a
+    wrong extreme, and 2 on a missing or garbled file or a record that does not span the run
+    of --cycles cycles and a quarter period.
+    """
+    try:
+        figures = side_figures(wave, period * 1e-6, half, cycles)
+    except SpiceError as error:
+        fail(str(error))
+    for name, value in figures.items():
+        click.echo(f"{name} = {value:.6g}")
+    reasons = side_reasons(figures)
+    if reasons:
+        click.echo(f"MISS side check: {'; '.join(reasons)}")
+        sys.exit(1)
+    click.echo(f"PASS side check: both pulses hold their own peaks from cycle {figures['lock_cycles']} "
+               f"and through the last {FINAL_CYCLES}")

@@ -8,12 +8,13 @@ from conftest import ROOT
 from hosprim.constants import CO1, CP
 from hosprim.dll import read_run
 from hosprim.model import resonator
-from hosprim.spice import SpiceError
+from hosprim.spice import SpiceError, read_measures
 
 CASE = ROOT / "tests" / "cases" / "dll_tt_27.txt"
 AMPLITUDE = 0.39
-DELAY_D = 3.55e-6
-T_ON = 200e-9
+# the window's delay d and T_ON at tt_27 from the opened sweep (make dll-open, doc/dll.rst)
+DELAY_D = DELAY_D_TT_27
+T_ON = T_ON_TT_27
 # the pulse's own step on OSC_DRV, and the shift of the measured peak that it causes, from
 # the behavioural run of the loop in the design review's third part
 DRIVE_STEP = 14e-3
@@ -36,18 +37,21 @@ def test_hand_offset_is_about_a_tenth_of_a_microsecond_early():
 
 
 def case_figures():
+    text = CASE.read_text()
     try:
-        return read_run(CASE.read_text(), where=str(CASE))
+        figures = read_run(text, where=str(CASE))
+        figures.update(read_measures(text, ("vtop_dec", "vbot_dec"), where=str(CASE)))
     except SpiceError as error:
         pytest.fail(str(error))
+    return figures
 
 
 @pytest.mark.xfail(reason=MISS, strict=True)
 @pytest.mark.parametrize("control", ["vtop", "vbot"])
 def test_closed_loop_settles_within_one_step_of_the_decision_zero(control):
     figures = case_figures()
-    distance = abs(figures[f"{control}_mean"] - figures[f"{control}_lock"])
-    print(f"{control}: record mean {figures[f'{control}_mean']:.4f} V, zero {figures[f'{control}_lock']:.4f} V, "
+    distance = abs(figures[f"{control}_mean"] - figures[f"{control}_dec"])
+    print(f"{control}: record mean {figures[f'{control}_mean']:.4f} V, zero {figures[f'{control}_dec']:.4f} V, "
           f"step {figures[f'{control}_step_mv']:.1f} mV")
     assert distance <= figures[f"{control}_step_mv"] / 1000
 

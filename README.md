@@ -61,8 +61,9 @@ project today.
 | `hosprim model resonator -o FILE` | writes the resonator test load with its start-state source (`benches/lib/resonator.sp`) |
 | `hosprim chain summary FOLDER` | the reference error's mean, sigma and systematic plus 3 sigma, the time constant and the delays over the Monte Carlo runs of the chain bench, against 2 mV and 0.77 to 2 ms; exits 1 on a miss (a sample without a steady value or without figures counts as one) and 2 when a run or its log is missing |
 | `hosprim chain centre WAVE --period T --mid V --half V` | the error of each switch pulse's centre from a quarter period after the OSC_IN crossing before it (falling for `top`, rising for `bot`) in percent of the period, read from a `wrdata` file written with `wr_singlescale` and `wr_vecnames`. It prints each output's worst and mean error, their skew and `centre_err_pct`, and exits 2 on a bad file or an output without pulses |
-| `hosprim dll post [WAVE]` | the pulse timing bench's post script: each pulse centre of the 40-cycle record against its OSC_DRV peak (the midpoint of the two mean-level crossings around it), printing `centre_err_pct`, `skew_pct`, each output's worst and mean error, the peaks without a pulse, the extra pulses, `ref_err_mv` and each control's mean and step per period; WAVE defaults to `wave.txt` in `$SIGNOFF_DIR`, and a missing or garbled file exits 2 |
-| `hosprim dll check FOLDER` | each corner's dll run from `signoff sim ... dll --out FOLDER` against 3% of T, with the charges per cycle against 243 fC for the loop and 167 fC for the comparator cell; exits 1 when a corner misses or its run gave no figures, and 2 when a log is missing |
+| `hosprim dll post [WAVE]` | the pulse timing bench's post script: each pulse centre of the 40-cycle record against its OSC_DRV peak (the midpoint of the two mean-level crossings around it), printing `centre_err_pct`, `skew_pct`, each output's worst and mean error, the peaks without a pulse, the extra pulses, `ref_err_mv`, each control's mean and step per period, `lock_cycles`, `clk_unfallen` (the periods in which CLK did not fall) and `sec_per_period` (from the run's log, or `--log`); WAVE defaults to `wave.txt` in `$SIGNOFF_DIR`, and a missing or garbled file or log exits 2 |
+| `hosprim dll check FOLDER` | each corner's dll run from `signoff sim ... dll --out FOLDER` against 3% of T and the CLK check, with `lock_cycles`, the seconds per period and the charges per cycle against 243 fC for the loop and 167 fC for the comparator cell; exits 1 when a corner misses, and 2 when a corner's run cannot be read |
+| `hosprim dll side WAVE` | the side-check bench's record: the cycle from which both pulses hold their own peaks, each pulse's mean error over the last 10 cycles, whether a pulse rests at the wrong extreme, the cycles in which a loop walked and the final controls; exits 1 on a miss and 2 on a missing or garbled file |
 
 The comparator's input pair is drawn with:
 
@@ -243,9 +244,9 @@ reference, and `zc_comp` is the comparator cell: the core, the low-pass, the OSC
 and the phases of the low-pass made from the sample inputs TRA and TRB. Their design, the offset figures, the delay
 and the reference error are in `doc/comparator.rst`. Until they are laid out, the offset
 rows of the specification are simulated on their schematics. `dll` is the peak-locked
-pulse timing, one loop for each switch pulse, described in `doc/dll.rst`. It is a schematic
-that misses the pulse centre on the resonator, and its attempts are recorded in
-`doc/dll_attempts.rst`.
+pulse timing, one loop for each switch pulse, timed only from the rising CLK edge and
+described in `doc/dll.rst`. It is a schematic, and its attempts on the resonator are
+recorded in `doc/dll_attempts.rst`.
 
 The design benches have no row of the specification, so `signoff run` lists them without
 running them. `signoff sim signoff/pulsedrv.toml BENCH --schematic` runs one
@@ -259,8 +260,9 @@ at the six corners and prints what it measures; `tests/test_chain.py` runs `chai
 | `benches/core_step.sp` | `zc_core` | tail current, O1's levels and slope on an input step, for the hand check of the delay |
 | `benches/chain.sp` | `zc_comp` | the delay from each crossing to CLK, CLK's edges, the reference error `ref_err_mv` and time constant `tau_ms` from shooting, with ideal TRA and TRB at the peaks, and the charge per cycle of the comparator, its output stages and the reference |
 | `benches/lp_peak.sp` | `zc_lp` | reference error and time constant with the samples placed from the peaks by ideal phases |
-| `benches/dll_open.sp` | `dll` | the MP1 loop opened, its control held at `vc`, on an ideal CLK: the controlled delay, both delays d, T_ON, the pump time, the pulse centre from the OSC_IN bottom, S1 - S2 and the decision, and the loops' charge per cycle |
-| `benches/dll.sp` | `zc_comp`, `dll` | the comparator cell and the loop on the resonator with ideal 1 kOhm switches: the lock search of both controls and LP, then 3 warm-up cycles and a 40-cycle record with the charge per cycle of the bias, the comparator cell and the loop; `hosprim dll post` adds the record's pulse centre figures |
+| `benches/dll_open.sp` | `dll` | both loops opened, their controls held at `vc`, on an ideal CLK: each controlled delay, both delays d, T_ON, each pulse centre from its OSC_IN extreme, each decision variable and decision, and the loops' charge per cycle |
+| `benches/dll_side.sp` | `dll` | both loops free on an ideal CLK a set delay `tcomp` after each rising crossing, from set control starts, for the side check; `hosprim dll side` reads its record |
+| `benches/dll.sp` | `zc_comp`, `dll` | the comparator cell and the loop on the resonator with ideal 1 kOhm switches: the lock search of both controls and LP in three short runs, then 3 warm-up cycles and a 40-cycle record with the charge per cycle of the bias, the comparator cell and the loop; `hosprim dll post` adds the record's pulse centre figures, `lock_cycles`, the CLK check and the seconds per period |
 
 `make chain-mc` runs `chain` and `lp_peak` over 40 mismatch samples at each corner (about
 25 minutes on 7 cores) and writes their tables with
@@ -268,8 +270,11 @@ at the six corners and prints what it measures; `tests/test_chain.py` runs `chai
 The target is not part of `make test`.
 
 `make dll-check` runs `dll` at the six corners and tabulates them with `hosprim dll check
-build/dll_check`. One run takes about 26 minutes on one core, so the target is not part of
-`make test` either (see `signoff/pending`, `project:dll:sim_time`).
+build/dll_check`. `make dll-open` sweeps both controls over their range at tt_27, ss_27 and
+ff_27, `make dll-side` runs the side check, and `make dll-step` runs `dll` at tt_27 with a
+20 ns step limit against the default of 5 ns (`make dll-step-case` keeps both runs' figures
+for `tests/test_dll_step.py`). A `dll` run takes some tens of minutes on one core, so none of
+these targets is part of `make test` (see `signoff/pending`, `project:dll:sim_time`).
 
 The figures are from `signoff run signoff/pulsedrv.toml -v` on the layouts built by `make`
 at the commit that added this table.
@@ -289,7 +294,7 @@ layout or by hosprim, so LVS compares two independent descriptions.
 | `model_parallel` | Co1 and Co2 in parallel in the model's C_L | `make model-check` |
 | `pair_shrink_offset` | device A of `zc_pair` 30% narrower in the schematic | the offset_bound row |
 | `lp_phase_swap` | CSA of `zc_lp` shares with LP in the phase in which it tracks OSC_IN | `make lp-check` |
-| `loop_sense_swap` | the MP1 loop's latch outputs exchanged at its pump | `make dll-check DLL_CORNERS=tt_27`, at a release only; not judged yet, because the clean loop misses too |
+| `loop_sense_swap` | the MP1 loop's decision latch with its outputs exchanged | `make dll-check DLL_CORNERS=tt_27`, at a release only; not judged yet, because the clean loop misses too |
 
 The symmetry figure was compared once with a hand calculation. Under `routing_asym`,
 `signoff extract signoff/pulsedrv.toml zc_pair` followed by `hosprim symmetry` gives DA
