@@ -2,7 +2,7 @@ dll: the comparator cell and the pulse timing loop on the resonator with ideal 1
 * TOP closes a switch from OSC_DRV to VDDL and BOT one to VSSL, at VSUP. The resonator
 * starts at the full-settling swing with OSC_DRV at a top peak.
 *
-* Lock search. Each of three short runs of four cycles holds both controls through the hold
+* Lock search. Each of four short runs of four cycles holds both controls through the hold
 * switches, opens the drive switches and lets LP run from its start. In cycles 2 and 3 it
 * measures each loop's controlled delay (the rising CLK edge to the MP1 loop's E0, and that
 * E0 to the MN1 loop's E0) and each pulse's error from the nearest OSC_IN extreme of its
@@ -10,9 +10,10 @@ dll: the comparator cell and the pulse timing loop on the resonator with ideal 1
 * its pulse's error; the MN1 pulse also moves with the MP1 loop's E0, so its delay's target
 * adds the MP1 pulse's error back. The delay is linear in its control, so run 0 at 0.3 V, run 1 at
 * the control scaled by the ratio of the two delays, and the secant of both place run 2.
-* LP's drift per cycle over cycles 1 to 4 in runs 1 and 2, started 10 mV apart, gives LP's
-* zero and tau_ms. Each run also reads each loop's decision variable at its latch's clock
-* (S1 - S2 for MP1, S2 - S1 for MN1, positive lengthens), and the secant of runs 1 and 2
+* Run 3 repeats run 2's controls with LP started 10 mV higher, and LP's drift per cycle over
+* cycles 1 to 4 in runs 2 and 3 gives LP's zero and tau_ms. Each run also reads each loop's
+* decision variable at its latch's clock (S1 - S2 for MP1, S2 - S1 for MN1, positive
+* lengthens), and the secant of runs 1 and 2
 * gives the opened loop's zero (vtop_dec, vbot_dec), against which the record's controls
 * are compared.
 *
@@ -21,9 +22,13 @@ dll: the comparator cell and the pulse timing loop on the resonator with ideal 1
 * script reads the record's pulse centres against the OSC_DRV peaks from wave.txt, the cycle
 * from which every pulse stays within 3% of T (lock_cycles), and whether CLK fell in every
 * period.
+*
+* search=0 leaves the search out and starts the record from vtop0, vbot0 and lp0, and
+* record=N sets the record's cycles; the deck prints record_cycles, which the post script
+* reads. A run without the search prints no lock figures, so hosprim dll check cannot read it.
 .include benches/lib/resonator.sp
 .param vmid={vdd/2}
-.param lp0={vdd/2} vtop0=0.45 vbot0=0.45 hold=1 maxstep=5n
+.param lp0={vdd/2} vtop0=0.45 vbot0=0.45 hold=1 maxstep=5n search=1 record=40
 Vbias vdd_bias 0 {vdd}
 Vcomp vdd_comp 0 {vdd}
 Vloop vdd_loop 0 {vdd}
@@ -65,34 +70,45 @@ Shb vbot hold_bot hold 0 swhold
 * it the solver left the nodes between series devices at up to -3.4 V in a step where
 * another block switched, and full-rail latches of the loop changed state with no input.
 * At 1 TOhm the shunts on the bias reference's resistor string moved VBP by 30 mV.
-* The step limit is 5 ns: at 20 and 50 ns, with the shunts in place, a latch of one loop
-* was still set in a step in which the other loop's window closed (ff_27, tt_85).
+* The step limit is 5 ns: with the shunts in place, a latch of one loop was still set in a
+* step in which the other loop's window closed, at ff_27 with 20 ns and at tt_85 with 50 ns.
 .options method=gear chgtol=1e-16 rshunt=1e14
 .csparam per={res_tper}
 .csparam half={vdd/2}
 .csparam maxstep={maxstep}
+.csparam search={search}
+.csparam record={record}
+.csparam vtop_start={vtop0}
+.csparam vbot_start={vbot0}
+.csparam lp_start={lp0}
 
 .control
 set num_threads=1
-* starts, delays (us), target delays (us) and LP drifts (V per cycle) of the three runs
-let xt = vector(3)
-let xb = vector(3)
-let xl = vector(3)
-let dt = vector(3)
-let db = vector(3)
-let gt = vector(3)
-let gb = vector(3)
-let vt = vector(3)
-let vb = vector(3)
-let fl = vector(3)
+* starts, delays (us), target delays (us), decisions (V) and LP drifts (V per cycle) of the four runs
+let xt = vector(4)
+let xb = vector(4)
+let xl = vector(4)
+let dt = vector(4)
+let db = vector(4)
+let gt = vector(4)
+let gb = vector(4)
+let vt = vector(4)
+let vb = vector(4)
+let fl = vector(4)
 let xt[0] = 0.3
 let xb[0] = 0.3
 let xl[0] = half
 let xl[1] = half
-let xl[2] = half + 0.01
-let n = 0
+let xl[2] = half
+let xl[3] = half + 0.01
+* without the search (search=0) the loop is skipped and the record starts from vtop0, vbot0 and lp0
+let n = 4 - 4*search
 let ok = 1
-while n < 3
+while n < 4
+  if n = 3
+    let xt[3] = xt[2]
+    let xb[3] = xb[2]
+  end
   if n = 1
     let xt[1] = xt[0]*gt[0]/dt[0]
     let xb[1] = xb[0]*gb[0]/db[0]
@@ -227,25 +243,35 @@ while n < 3
     end
   end
   if ok = 0
-    let n = 3
+    let n = 4
   end
 end
 
 * each delay must rise with its control, and LP's drift fall as LP rises
-if ok = 1
+if ok = 1 & search = 1
   let st = (dt[2] - dt[1])/(xt[2] - xt[1] + 1e-9)
   let sb = (db[2] - db[1])/(xb[2] - xb[1] + 1e-9)
-  let sl = (fl[2] - fl[1])/(xl[2] - xl[1])
+  let sl = (fl[3] - fl[2])/(xl[3] - xl[2])
   if st <= 0 | sb <= 0 | sl >= 0
     echo "lock search did not converge: a delay does not rise with its control, or LP's drift does not fall"
     let ok = 0
   end
 end
 
-if ok = 1
+if ok = 1 & search = 0
+  let vtop_lock = vtop_start
+  let vbot_lock = vbot_start
+  let lp_lock = lp_start
+  echo "shoot_runs = 0"
+  echo "vtop_start = $&vtop_lock"
+  echo "vbot_start = $&vbot_lock"
+  echo "lp_start = $&lp_lock"
+end
+
+if ok = 1 & search = 1
   let vtop_lock = xt[2] + (gt[2] - dt[2])/st
   let vbot_lock = xb[2] + (gb[2] - db[2])/sb
-  let lp_lock = xl[2] - fl[2]/sl
+  let lp_lock = xl[3] - fl[3]/sl
   let tau_ms = -1000*per/sl
   let vtop_dec = xt[2] - vt[2]*(xt[2] - xt[1])/(vt[2] - vt[1] + 1e-12)
   let vbot_dec = xb[2] - vb[2]*(xb[2] - xb[1])/(vb[2] - vb[1] + 1e-12)
@@ -263,7 +289,7 @@ if ok = 1
   if vbot_lock > 0.88
     let vbot_lock = 0.88
   end
-  echo "shoot_runs = 3"
+  echo "shoot_runs = 4"
   echo "vtop_lock = $&vtop_lock"
   echo "vbot_lock = $&vbot_lock"
   echo "lp_lock = $&lp_lock"
@@ -272,21 +298,26 @@ if ok = 1
   echo "vbot_dec = $&vbot_dec"
   echo "delay_top_us_per_v = $&delay_top_us_per_v"
   echo "delay_bot_us_per_v = $&delay_bot_us_per_v"
+end
+
+if ok = 1
   alterparam vtop0 = $&vtop_lock
   alterparam vbot0 = $&vbot_lock
   alterparam lp0 = $&lp_lock
   alterparam hold = 0
   reset
-  let tstop = 43*per
-  echo "sim_periods = 55"
+  let tstop = (3 + record)*per
+  let sim_periods = 16*search + 3 + record
+  echo "sim_periods = $&sim_periods"
+  echo "record_cycles = $&record"
   tran 5n $&tstop 0 $&maxstep
   let t3 = 3*per
   meas tran q_bias integ i(vbias) from=$&t3 to=$&tstop
   meas tran q_comp integ i(vcomp) from=$&t3 to=$&tstop
   meas tran q_loop integ i(vloop) from=$&t3 to=$&tstop
-  let bias_fc = -1e15*q_bias/40
-  let comp_fc = -1e15*q_comp/40
-  let loop_fc = -1e15*q_loop/40
+  let bias_fc = -1e15*q_bias/record
+  let comp_fc = -1e15*q_comp/record
+  let loop_fc = -1e15*q_loop/record
   echo "bias_fc = $&bias_fc"
   echo "comp_fc = $&comp_fc"
   echo "loop_fc = $&loop_fc"

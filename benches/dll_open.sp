@@ -1,14 +1,17 @@
 dll open: both loops on an ideal CLK and the 0.39 V peak sine, both controls held at vc
 * The sine has its bottom at 3T/4 and CLK rises tcomp after each rising crossing, standing
 * for the comparator. The controls are sources, so both loops are opened: the pumps' charge
-* goes into the sources. The figures are read in the fourth period, after the bias lines
-* have taken up the loop's switching. The MP1 loop's delay runs from the rising CLK edge and
+* goes into the sources. The figures are read in the period after `warm` periods (three by
+* default), after the bias lines have taken up the loop's switching. The MP1 loop's delay runs from the rising CLK edge and
 * the MN1 loop's from the MP1 loop's E0. centre_top_us is the MP1 pulse centre less the
 * OSC_IN bottom and centre_bot_us the MN1 pulse centre less the next OSC_IN top. Each
 * decision variable is positive when it lengthens the delay (S1 - S2 for MP1, S2 - S1 for
 * MN1), and each decision reads +1 when the latch lengthens, -1 when it shortens and 0 when
-* it has not resolved 0.2 us after its clock.
-.param vc=0.5 tcomp=10u per=30.35u maxstep=5n
+* it has not resolved. It is read 2 ns before the latch's clock falls at the pump's end, the
+* last instant of the decision that the pump acted on: both latches return their outputs to
+* rest when the clock falls, and reads 0.2 us and 30 ns after the clock's rise came after
+* that at some corners and gave 0.
+.param vc=0.5 tcomp=10u per=30.35u maxstep=5n warm=3
 Vddb vddb 0 {vdd}
 Vddl vddl 0 {vdd}
 Vpd pd 0 0
@@ -26,20 +29,21 @@ Cbot bot 0 10f
 * it the solver left the nodes between series devices at up to -3.4 V in a step where
 * another block switched, and full-rail latches of the loop changed state with no input.
 * At 1 TOhm the shunts on the bias reference's resistor string moved VBP by 30 mV.
-* The step limit is 5 ns: at 20 and 50 ns, with the shunts in place, a latch of one loop
-* was still set in a step in which the other loop's window closed (ff_27, tt_85).
+* The step limit is 5 ns: with the shunts in place, a latch of one loop was still set in a
+* step in which the other loop's window closed, at ff_27 with 20 ns and at tt_85 with 50 ns.
 .options method=gear chgtol=1e-16 rshunt=1e14
 .csparam per={per}
 .csparam maxstep={maxstep}
 .csparam tcomp={tcomp}
 .csparam half={vdd/2}
+.csparam warm={warm}
 
 .control
 set num_threads=1
-let tstop = 5*per
+let tstop = (warm + 2)*per
 tran 5n $&tstop 0 $&maxstep
-let t0 = 3*per + tcomp
-let t1 = 4*per + tcomp
+let t0 = warm*per + tcomp
+let t1 = (warm + 1)*per + tcomp
 meas tran e0_top when v(xdll.tript)=half rise=1 from=$&t0
 meas tran p_on when v(top)=half rise=1 from=$&t0
 meas tran p_off when v(top)=half fall=1 from=$&p_on
@@ -52,8 +56,10 @@ meas tran s1_top find v(xdll.s1t) at=$&ck_top
 meas tran s2_top find v(xdll.s2t) at=$&ck_top
 meas tran s1_bot find v(xdll.s1n) at=$&ck_bot
 meas tran s2_bot find v(xdll.s2n) at=$&ck_bot
-let read_top = ck_top + 0.2u
-let read_bot = ck_bot + 0.2u
+meas tran ckf_top when v(xdll.ckt)=half fall=1 from=$&ck_top
+meas tran ckf_bot when v(xdll.ckn)=half fall=1 from=$&ck_bot
+let read_top = ckf_top - 2n
+let read_bot = ckf_bot - 2n
 meas tran len_top find v(xdll.lent) at=$&read_top
 meas tran sho_top find v(xdll.shot) at=$&read_top
 meas tran len_bot find v(xdll.lenn) at=$&read_bot
@@ -65,8 +71,8 @@ let d1_us = 1e6*(p_on - e0_top)
 let ton_ns = 1e9*(p_off - p_on)
 let d2_us = 1e6*(ck_top - p_off)
 let d_diff_ns = 1e9*(ck_top - p_off - p_on + e0_top)
-let centre_top_us = 1e6*((p_on + p_off)/2 - 3.75*per)
-let centre_bot_us = 1e6*((n_on + n_off)/2 - 4.25*per)
+let centre_top_us = 1e6*((p_on + p_off)/2 - (warm + 0.75)*per)
+let centre_bot_us = 1e6*((n_on + n_off)/2 - (warm + 1.25)*per)
 let decision_var_top_mv = 1000*(s1_top - s2_top)
 let decision_var_bot_mv = 1000*(s2_bot - s1_bot)
 let decision_top = 0

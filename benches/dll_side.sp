@@ -23,8 +23,8 @@ Bdrv osc_drv 0 V = {vdd} - v(osc_in)
 * it the solver left the nodes between series devices at up to -3.4 V in a step where
 * another block switched, and full-rail latches of the loop changed state with no input.
 * At 1 TOhm the shunts on the bias reference's resistor string moved VBP by 30 mV.
-* The step limit is 5 ns: at 20 and 50 ns, with the shunts in place, a latch of one loop
-* was still set in a step in which the other loop's window closed (ff_27, tt_85).
+* The step limit is 5 ns: with the shunts in place, a latch of one loop was still set in a
+* step in which the other loop's window closed, at ff_27 with 20 ns and at tt_85 with 50 ns.
 .options method=gear chgtol=1e-16 rshunt=1e14
 .csparam per={per}
 .csparam cycles={cycles}

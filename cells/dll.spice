@@ -277,8 +277,10 @@ XV4 VSS VSS V3 V3 sky130_fd_pr__pfet_01v8 w=0.42 l=20
 XCVM VM VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * MP1 pulse from the rising CLK edge; its samples sit near the OSC_IN bottom, so a pfet
-* latch decides, and S1 above S2 lengthens the delay. S1 above VM is its wrong side.
-Xtop OSC_IN CLK VTOP VM S1T S2T CKT CKBT LENT SHOT WRGT RGTT WT WBT TRIPT DONET PTOP PTOPB WALKT PD VBP VBN VDD VSS dll_loop
+* latch decides, and S1 above S2 lengthens the delay. S1 above VM is its wrong side. Its
+* ramp capacitor puts the lock near 0.65 V at ff_27 and 0.16 V at ss_27; with cx=3 the lock at
+* ff_27 lay at 0.87 V, against the clamp.
+Xtop OSC_IN CLK VTOP VM S1T S2T CKT CKBT LENT SHOT WRGT RGTT WT WBT TRIPT DONET PTOP PTOPB WALKT PD VBP VBN VDD VSS dll_loop cx=3.5
 Xdect S1T S2T CKBT LENT SHOT VDD VSS dll_sap
 Xsidet OSC_IN VM WBT WRGT RGTT VDD VSS dll_sap wi=0.42 li=0.5
 Xot PTOPB TOP VDD VSS dll_inv

@@ -286,9 +286,9 @@ reference were revised. Findings 13 to 15 are the three cases above.
      - major
      - Gates on ramps are limited to about 1 nA, every other gate sees fast edges, and the loop's
        line is 8 nA.
-     - ``benches/dll.sp`` prints each block's charge per cycle: the loops draw 1004 to 1072 fC
-       against 243 fC and ``zc_comp`` 198 to 217 fC against 167 fC where a record ran (tt_85,
-       ss_85), pending ``project:dll:power``, ``project:comparator:power``
+     - ``benches/dll.sp`` prints each block's charge per cycle: with the second loop the loops
+       draw 1300 to 1587 fC against 243 fC and ``zc_comp`` 217 to 245 fC against 167 fC in the
+       8-cycle records at tt_27, ff_27 and ff_85 (see the attempts page), pending ``project:dll:power``, ``project:comparator:power``
    * - 23
      - The loop could not be shown to lock before the hand-over, and a control could come up
        outside its range.
@@ -303,8 +303,8 @@ reference were revised. Findings 13 to 15 are the three cases above.
      - Every switch on OSC_IN other than S1 and S2 acts outside the window, and the table carries
        lines for kickback, feedthrough and the start-up amplifier.
      - ``cells/dll.spice`` reconnects the reference's track capacitors after S2 (TRA and TRB);
-       ``benches/dll.sp`` prints centre_err_pct, but the loop does not lock (see the attempts
-       page), pending ``pulsedrv:spec:pulse_centre``, ``project:bench:dll``
+       ``benches/dll.sp`` prints centre_err_pct, which misses at ff_27 and ff_85 with the
+       second loop (see the attempts page), pending ``pulsedrv:spec:pulse_centre``, ``project:bench:dll``
    * - 25
      - The second simulation compared the loop with the zero of the bench's centre error instead
        of the zero of its own decision.
@@ -312,9 +312,9 @@ reference were revised. Findings 13 to 15 are the three cases above.
      - The opened sweep reads the zero of S1 - S2, the closed loop must settle within one step of
        it, and the centre error there must match the hand sum within 0.05 us.
      - ``benches/dll_open.sp`` reads the decision with the loop opened (``tests/test_dll.py``),
-       and ``benches/dll.sp`` searches the decision's zero with the controls held; the tt_27
-       search found none, so ``tests/test_dll_lock.py`` keeps the comparison as a listed miss,
-       pending ``project:dll:lock_check``
+       and ``benches/dll.sp`` searches the decision's zero with the controls held; at tt_27
+       VBOT settles within a step of its zero and VTOP does not, and both centres miss the hand
+       sum (``tests/test_dll_lock.py``, listed misses), pending ``project:dll:lock_check``
    * - 26
      - Reference samples at E0 take up the window's offset, V_os/2 of reference error.
      - minor
@@ -338,8 +338,8 @@ reference were revised. Findings 13 to 15 are the three cases above.
      - A small fixed step cannot cross the range in time.
      - major
      - A step of about 100 ns, or a correction proportional to S2 - S1.
-     - The pump gives a fixed step, which ``benches/dll.sp`` reads as 9.2 to 11.1 mV a
-       period (about 0.1 us at tt_27); the run from a clamp is issue 16's, pending
+     - The pump gives a fixed step, which ``benches/dll.sp`` reads as 5.8 to 8.8 mV a period
+       with the second loop (about 0.2 us at tt_27); the run from a clamp is issue 16's, pending
        ``project:bench:dll``
    * - 30
      - Shared window circuits collide when the controls start far apart.

@@ -92,6 +92,58 @@ clear itself before DONE holds. The controlled delay's tail stays on between run
 its mirror holds the pair's output low when the ramp is released; a tail started with the
 ramp left that output floating, and at ss_27 the detector took it for a trip.
 
+Opened loop
+-----------
+
+``make dll-open`` holds both controls at each of 0.05, 0.15, 0.4, 0.5, 0.75 and 0.85 V at
+tt_27, ss_27 and ff_27 with the comparator's rising delay at 10 us, and ``hosprim dll slope``
+reads each controlled delay (MP1's from the rising CLK edge, MN1's from MP1's E0). The runs
+were made with ``signoff sim signoff/pulsedrv.toml dll_open --schematic --corner C --at
+vc=... --out ...`` for each corner at the commit that added this section:
+
+==========  =====  ===============================  =============================  ==========
+corner      loop   delays at 0.05 ... 0.85 V (us)   per volt, low / middle / high  largest /
+                                                    end (us/V)                     least
+==========  =====  ===============================  =============================  ==========
+tt_27       MP1    3.44, 5.93, 12.57, 15.17,        24.9 / 26.0 / 23.7             1.12
+                   21.31, 23.69
+tt_27       MN1    3.97, 7.23, none, 18.91, none,   32.6 / 33.4 / 33.4 (three      no E0 at
+                   none                             points)                        three
+ss_27       MP1    4.74, 8.37, 17.67, 21.17, none,  36.3 / 34.9 / wraps            passes a
+                   3.07 (from the next edge)                                       period
+ss_27       MN1    5.47, 10.12, none, none, none,   46.5 / 45.4 (three points)     no E0 at
+                   41.86                                                           three
+ff_27       MP1    2.52, 4.27, 8.84, 10.55, 15.20,  17.5 / 17.2 / 15.6             1.19
+                   16.76
+ff_27       MN1    2.91, 5.21, 11.04, 13.30, 19.40, 23.1 / 22.6 / 17.1             1.42
+                   21.11
+==========  =====  ===============================  =============================  ==========
+
+Only MP1 at tt_27 stays within the 15% that the Pulse timing section allows. The delay
+begins near 2 us at VSS, not some hundreds of nanoseconds, and at ss_27 its range is longer
+than a period, so the range in control volts is not yet set for the slowest corner. A missing
+E0 is a loop that did not run in the measured period (see the attempts page). The first delay
+d reads 2.54 to 2.63 us at tt_27, 4.04 to 4.09 us at ss_27 and 1.63 to 1.66 us at ff_27, and
+T_ON 140 to 151, 247 to 256 and 84 to 91 ns. The two loops draw 1429 to 1744 fC a period
+from VDD where both ran, against 243 fC.
+
+.. figure:: dll_slope.png
+
+   Controlled delay against control at three corners; drawn by ``hosprim dll slope`` from the
+   runs above and copied here. A corner's missing point is a run without that loop's E0.
+
+At tt_27 a run of one warm-up period (``--at warm=1``, as ``tests/test_dll.py`` runs) read
+the MP1 delay 52 ns, the MN1 delay 60 ns and T_ON 6.6 ns longer than the bench's three
+warm-up periods at vc 0.15 V.
+
+On the resonator
+----------------
+
+The closed loop's figures and the lock search are on the attempts page (second loop,
+attempt 2): with an 8-cycle record the pulse centres lie within 1.97% of T at tt_27 and miss
+at ff_27 and ff_85, and the search stops at tt_85, ss_27 and ss_85. The dll bench takes 191
+to 214 s a simulated period on one core, against the 0.5 s of the architecture.
+
 Benches
 -------
 
@@ -101,9 +153,10 @@ delays, pulse centres and decisions in the fourth period.
 
 ``benches/dll.sp`` drives ``zc_comp`` and ``dll`` from ``bias`` on the resonator test load,
 with a behavioural switch of 1 kOhm from OSC_DRV to VDDL while TOP is high and one to VSSL
-while BOT is high, at VSUP = 0.8 V. It runs a lock search of three short runs with the
+while BOT is high, at VSUP = 0.8 V. It runs a lock search of four short runs with the
 controls held and the drive switches open, then a record of 3 warm-up and 40 cycles from the
-search's zero with the loop free. ``hosprim dll post`` reads the record's pulse centres
+search's zero with the loop free; ``--at record=8`` shortens the record and ``--at search=0``
+starts it from ``vtop0``, ``vbot0`` and ``lp0`` without the search. ``hosprim dll post`` reads the record's pulse centres
 against the OSC_DRV peaks, ``lock_cycles``, the periods in which CLK did not fall and the
 seconds of simulation per period. ``make dll-check`` runs the six corners and writes the
 table with ``hosprim dll check``.

@@ -209,6 +209,20 @@ def seconds_per_period(log):
     return elapsed / periods
 
 
+def record_cycles(log, default=40):
+    """Cycles of the record that the run's log prints as record_cycles, or `default` when there
+    is no log or the log does not print it; a garbled or repeated figure fails."""
+    if log is None or not Path(log).is_file():
+        return default
+    text = Path(log).read_text(errors="replace")
+    if not re.search(r"^\s*record_cycles\s*=", text, re.MULTILINE):
+        return default
+    value = read_measures(text, ("record_cycles",), where=str(log))["record_cycles"]
+    if not (math.isfinite(value) and value == int(value)):
+        raise SpiceError(f"{log}: record_cycles reads {value:g}, not a whole number")
+    return int(value)
+
+
 def read_run(text, where="dll bench output"):
     """Figures of one dll run; a lock search that failed, a NaN or a missing figure fails."""
     if NO_LOCK in text:

@@ -7,8 +7,9 @@ from pathlib import Path
 import click
 
 from .chain_cli import corner_names, fail
-from .dll import (COMP_BUDGET_FC, CORNERS, LOOP_BUDGET_FC, NO_LOCK, check_corners, record_figures,
+from .dll import (COMP_BUDGET_FC, CORNERS, LOOP_BUDGET_FC, NO_LOCK, check_corners, record_cycles, record_figures,
                   seconds_per_period)
+from .dll_slope import FACTOR_MAX, plot, read_sweep, table
 from .dll_side import CYCLES, FINAL_CYCLES, PERIOD, side_figures, side_reasons
 from .model import resonator
 from .spice import SpiceError
@@ -21,7 +22,7 @@ def dll_group():
 
 @dll_group.command("post")
 @click.argument("wave", required=False, type=click.Path(path_type=Path))
-@click.option("--cycles", type=int, default=40, show_default=True, help="cycles in the record")
+@click.option("--cycles", type=int, help="cycles in the record [default: record_cycles of the log, or 40]")
 @click.option("--warmup", type=int, default=3, show_default=True, help="cycles before the record")
 @click.option("--half", type=float, default=0.9, show_default=True, help="half swing of TOP and BOT in volts")
 @click.option("--log", type=click.Path(path_type=Path),
@@ -34,7 +35,8 @@ def post(wave, cycles, warmup, half, log):
     pulse, the extra pulses, ref_err_mv, each control's mean and median step, lock_cycles
     (the first cycle of the run from which every pulse stays within 3% of T), clk_unfallen
     (the periods of the record in which CLK did not fall) and sec_per_period (the run's
-    elapsed seconds over its sim_periods). Without WAVE, a run whose log says that its lock
+    elapsed seconds over its sim_periods). The record's length is --cycles, or else the
+    record_cycles that the log prints, or else 40. Without WAVE, a run whose log says that its lock
     search failed prints that and no figures. Exits 2 on a missing or garbled file, a record
     without pulses or a log without the elapsed time or sim_periods.
     """
@@ -49,6 +51,11 @@ def post(wave, cycles, warmup, half, log):
         if not wave.exists() and log.is_file() and NO_LOCK in log.read_text(errors="replace"):
             click.echo(f"no record: the {NO_LOCK}")
             return
+    if cycles is None:
+        try:
+            cycles = record_cycles(log)
+        except SpiceError as error:
+            fail(str(error))
     if cycles < 2 or warmup < 0:
         fail("--cycles must be 2 or more and --warmup 0 or more")
     try:
@@ -125,3 +132,36 @@ def side(wave, cycles, period, half):
         sys.exit(1)
     click.echo(f"PASS side check: both pulses hold their own peaks from cycle {figures['lock_cycles']} "
                f"and through the last {FINAL_CYCLES}")
+
+
+@dll_group.command("slope")
+@click.argument("folder", type=click.Path(path_type=Path))
+@click.option("--corners", default="tt_27,ss_27,ff_27", show_default=True, help="comma-separated corners")
+@click.option("-o", "out", type=click.Path(path_type=Path), help="also write the table to this file")
+@click.option("--plot", "picture", type=click.Path(path_type=Path), help="also draw the delays to this PNG file")
+def slope_command(folder, corners, out, picture):
+    """Delay per volt of both opened loops over their controls, from make dll-open.
+
+    FOLDER is the --out folder of `signoff sim signoff/pulsedrv.toml dll_open --schematic
+    --at vc=...`. For each corner and loop it prints the delays, the delay per volt between
+    neighbouring controls at the low end, the middle and the high end of the range, and the
+    largest over the least. Exits 1 when that factor exceeds 1.15 (or a delay does not rise
+    with its control), and 2 when a corner has fewer than three controls, a run's log is
+    missing, or a delay is missing or garbled.
+    """
+    try:
+        found = read_sweep(folder, corner_names(corners))
+    except SpiceError as error:
+        fail(str(error))
+    text, misses = table(found)
+    click.echo(text)
+    if out:
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(text + "\n")
+    if picture:
+        plot(found, picture)
+        click.echo(f"plot: {picture}")
+    if misses:
+        click.echo(f"MISS delay per volt over {FACTOR_MAX:g} times its least at {', '.join(misses)}")
+        sys.exit(1)
+    click.echo(f"PASS delay per volt within {FACTOR_MAX:g} times its least at every corner")

@@ -12,15 +12,19 @@ from hosprim.spice import SpiceError, read_measures
 
 CASE = ROOT / "tests" / "cases" / "dll_tt_27.txt"
 AMPLITUDE = 0.39
-# the window's delay d and T_ON at tt_27 from the opened sweep (make dll-open, doc/dll.rst)
-DELAY_D = DELAY_D_TT_27
-T_ON = T_ON_TT_27
+# the window's delay d and T_ON at tt_27 near lock, from the opened sweep at vc = 0.4 V
+# (make dll-open, doc/dll.rst)
+DELAY_D = 2.65e-6
+T_ON = 145e-9
 # the pulse's own step on OSC_DRV, and the shift of the measured peak that it causes, from
 # the behavioural run of the loop in the design review's third part
 DRIVE_STEP = 14e-3
 PEAK_SHIFT = 0.087e-6
-MISS = ("the lock search of the tt_27 run in tests/cases/dll_tt_27.txt did not converge, so the "
-        "record has no lock to compare with (doc/dll_attempts.rst)")
+# figures of tests/cases/dll_tt_27.txt, an 8-cycle record (signoff sim ... dll --at record=8)
+SETTLE_MISS = ("listed miss: VTOP's mean over the record, 0.335 V, lies 31 mV from the opened decision's "
+               "zero of 0.366 V, against a step of 8.0 mV (doc/dll_attempts.rst)")
+CENTRE_MISS = ("listed miss: the record's mean pulse centres lie 0.416 us (MP1) and 0.250 us (MN1) early, "
+               "against 0.108 us early by hand (doc/dll_attempts.rst)")
 
 
 def hand_offset():
@@ -33,7 +37,7 @@ def hand_offset():
 
 
 def test_hand_offset_is_about_a_tenth_of_a_microsecond_early():
-    assert hand_offset() == pytest.approx(-0.104e-6, abs=0.003e-6)
+    assert hand_offset() == pytest.approx(-0.108e-6, abs=0.003e-6)
 
 
 def case_figures():
@@ -46,8 +50,8 @@ def case_figures():
     return figures
 
 
-@pytest.mark.xfail(reason=MISS, strict=True)
-@pytest.mark.parametrize("control", ["vtop", "vbot"])
+@pytest.mark.parametrize("control", [pytest.param("vtop", marks=pytest.mark.xfail(reason=SETTLE_MISS, strict=True)),
+                                     "vbot"])
 def test_closed_loop_settles_within_one_step_of_the_decision_zero(control):
     figures = case_figures()
     distance = abs(figures[f"{control}_mean"] - figures[f"{control}_dec"])
@@ -56,7 +60,7 @@ def test_closed_loop_settles_within_one_step_of_the_decision_zero(control):
     assert distance <= figures[f"{control}_step_mv"] / 1000
 
 
-@pytest.mark.xfail(reason=MISS, strict=True)
+@pytest.mark.xfail(reason=CENTRE_MISS, strict=True)
 @pytest.mark.parametrize("pulse", ["top", "bot"])
 def test_centre_at_lock_agrees_with_the_hand_sum(pulse):
     figures = case_figures()

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from conftest import run_hosprim
-from hosprim.dll import (CORNERS, check_corners, corner_reasons, drive_peaks, pulse_errors, read_run,
+from hosprim.dll import (CORNERS, check_corners, corner_reasons, drive_peaks, pulse_errors, read_run, record_cycles,
                          record_figures, seconds_per_period, unfallen_periods)
 from hosprim.spice import SpiceError
 
@@ -403,3 +403,21 @@ def test_check_command_exits_1_on_a_clk_miss_and_2_on_an_unread_corner(tmp_path)
     assert "no figures from tt_27" in result.stdout
     assert "no value for sec_per_period" in result.stdout
     assert "PASS" not in result.stdout
+
+
+@pytest.mark.parametrize("text, cycles", [("record_cycles = 8\n", 8), ("sim_periods = 59\n", 40)])
+def test_record_cycles_from_the_log_or_40(tmp_path, text, cycles):
+    log = tmp_path / "run.log"
+    log.write_text(text)
+    assert record_cycles(log) == cycles
+    assert record_cycles(tmp_path / "none.log") == 40
+    assert record_cycles(None) == 40
+
+
+@pytest.mark.parametrize("text", ["record_cycles = eight\n", "record_cycles = 8\nrecord_cycles = 8\n",
+                                  "record_cycles = 8.5\n"])
+def test_a_garbled_record_cycles_fails(tmp_path, text):
+    log = tmp_path / "run.log"
+    log.write_text(text)
+    with pytest.raises(SpiceError):
+        record_cycles(log)

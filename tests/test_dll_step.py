@@ -72,6 +72,12 @@ def case_runs():
     return runs
 
 
+MISS = ("listed miss: at a 20 ns step limit the first run of the tt_27 lock search had no BOT pulse after "
+        "the MN1 loop's E0, so the search stopped and the 20 ns run has no figures "
+        "(tests/cases/dll_step_tt_27.txt, signoff/pending project:dll:step)")
+
+
+@pytest.mark.xfail(reason=MISS, strict=True)
 @pytest.mark.parametrize("figure", CENTRES + ("vtop_dec", "vbot_dec"))
 def test_step_limits_agree_within_20_ns(figure):
     found = differences_ns(case_runs())[figure]

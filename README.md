@@ -64,6 +64,7 @@ project today.
 | `hosprim dll post [WAVE]` | the pulse timing bench's post script: each pulse centre of the 40-cycle record against its OSC_DRV peak (the midpoint of the two mean-level crossings around it), printing `centre_err_pct`, `skew_pct`, each output's worst and mean error, the peaks without a pulse, the extra pulses, `ref_err_mv`, each control's mean and step per period, `lock_cycles`, `clk_unfallen` (the periods in which CLK did not fall) and `sec_per_period` (from the run's log, or `--log`); WAVE defaults to `wave.txt` in `$SIGNOFF_DIR`, and a missing or garbled file or log exits 2 |
 | `hosprim dll check FOLDER` | each corner's dll run from `signoff sim ... dll --out FOLDER` against 3% of T and the CLK check, with `lock_cycles`, the seconds per period and the charges per cycle against 243 fC for the loop and 167 fC for the comparator cell; exits 1 when a corner misses, and 2 when a corner's run cannot be read |
 | `hosprim dll side WAVE` | the side-check bench's record: the cycle from which both pulses hold their own peaks, each pulse's mean error over the last 10 cycles, whether a pulse rests at the wrong extreme, the cycles in which a loop walked and the final controls; exits 1 on a miss and 2 on a missing or garbled file |
+| `hosprim dll slope FOLDER` | each opened loop's controlled delay against its control from `make dll-open` (`signoff sim ... dll_open --at vc=... --out FOLDER`), with the delay per volt at the low end, the middle and the high end of the range and the largest over the least; `--plot FILE` draws the delays; exits 1 when the factor exceeds 1.15 or a control gave no E0 in the measured period, and 2 when a run cannot be read |
 
 The comparator's input pair is drawn with:
 
@@ -262,7 +263,7 @@ at the six corners and prints what it measures; `tests/test_chain.py` runs `chai
 | `benches/lp_peak.sp` | `zc_lp` | reference error and time constant with the samples placed from the peaks by ideal phases |
 | `benches/dll_open.sp` | `dll` | both loops opened, their controls held at `vc`, on an ideal CLK: each controlled delay, both delays d, T_ON, each pulse centre from its OSC_IN extreme, each decision variable and decision, and the loops' charge per cycle |
 | `benches/dll_side.sp` | `dll` | both loops free on an ideal CLK a set delay `tcomp` after each rising crossing, from set control starts, for the side check; `hosprim dll side` reads its record |
-| `benches/dll.sp` | `zc_comp`, `dll` | the comparator cell and the loop on the resonator with ideal 1 kOhm switches: the lock search of both controls and LP in three short runs, then 3 warm-up cycles and a 40-cycle record with the charge per cycle of the bias, the comparator cell and the loop; `hosprim dll post` adds the record's pulse centre figures, `lock_cycles`, the CLK check and the seconds per period |
+| `benches/dll.sp` | `zc_comp`, `dll` | the comparator cell and the loop on the resonator with ideal 1 kOhm switches: the lock search of both controls and LP in four short runs, then 3 warm-up cycles and a 40-cycle record (`record=N` shortens it, `search=0` starts it from set controls) with the charge per cycle of the bias, the comparator cell and the loop; `hosprim dll post` adds the record's pulse centre figures, `lock_cycles`, the CLK check and the seconds per period |
 
 `make chain-mc` runs `chain` and `lp_peak` over 40 mismatch samples at each corner (about
 25 minutes on 7 cores) and writes their tables with
@@ -271,9 +272,9 @@ The target is not part of `make test`.
 
 `make dll-check` runs `dll` at the six corners and tabulates them with `hosprim dll check
 build/dll_check`. `make dll-open` sweeps both controls over their range at tt_27, ss_27 and
-ff_27, `make dll-side` runs the side check, and `make dll-step` runs `dll` at tt_27 with a
+ff_27 and reads the delay per volt with `hosprim dll slope`, `make dll-side` runs the side check, and `make dll-step` runs `dll` at tt_27 with a
 20 ns step limit against the default of 5 ns (`make dll-step-case` keeps both runs' figures
-for `tests/test_dll_step.py`). A `dll` run takes some tens of minutes on one core, so none of
+for `tests/test_dll_step.py`). A `dll` run takes about 3.5 hours on one core (191 to 214 s a simulated period), so none of
 these targets is part of `make test` (see `signoff/pending`, `project:dll:sim_time`).
 
 The figures are from `signoff run signoff/pulsedrv.toml -v` on the layouts built by `make`
