@@ -1,4 +1,4 @@
-comparator cell zc_comp on the 0.39 V peak sine at 32.95 kHz, samples from ideal TRA and TRB
+comparator cell zc_comp on its drawn pair and load, on the 0.39 V peak sine, with ideal TRA and TRB
 * TRA and TRB stand in for the pulse timing loop. TRA falls at the OSC_IN bottom (3T/4), where
 * the MP1 pulse starts, and rises at the end of the MN1 window, 3.2 us after the top (T/4);
 * TRB does the same half a period later.
@@ -10,6 +10,8 @@ comparator cell zc_comp on the 0.39 V peak sine at 32.95 kHz, samples from ideal
 .param lp0={vdd/2}
 .param per={1/32.95k}
 .param window=3.2u
+* the comparator on the drawn zc_pair and zc_load (make drawn-netlist)
+.include $ROOT/build/drawn/zc_comp_drawn.spice
 Vddb vddb 0 {vdd}
 Vddc vddc 0 {vdd}
 Vpd pd 0 0
@@ -17,7 +19,7 @@ Xbias vbp vbn pd vddb 0 bias
 Vosc osc_in 0 sin({vdd/2} 0.39 32.95k)
 Vtra tra 0 pulse(0 {vdd} {per/4+window} 1n 1n {per/2-window} {per})
 Vtrb trb 0 pulse({vdd} 0 {per/4} 1n 1n {per/2+window} {per})
-Xdut osc_in clk tra trb pd vbp vbn vddc 0 zc_comp
+Xdut osc_in clk tra trb pd vbp vbn vddc 0 zc_comp_drawn
 Cclk clk 0 10f
 .ic v(xdut.lp)={lp0}
 .csparam half={vdd/2}

@@ -1,11 +1,13 @@
 comparator core delay on the 0.39 V peak sine against INN at mid-supply
+* the comparator on the drawn zc_pair and zc_load (make drawn-netlist)
+.include $ROOT/build/drawn/zc_comp_drawn.spice
 Vddb vddb 0 {vdd}
 Vddc vddc 0 {vdd}
 Vpd pd 0 0
 Xbias vbp vbn pd vddb 0 bias
 Vosc inp 0 sin({vdd/2} 0.39 32.95k)
 Vinn inn 0 {vdd/2}
-Xdut inp inn clk pd vbp vbn vddc 0 zc_core
+Xdut inp inn clk pd vbp vbn vddc 0 zc_core_drawn
 Cclk clk 0 10f
 .csparam half={vdd/2}
 .csparam period={1/32.95k}

@@ -25,12 +25,13 @@ XNC Y C VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .ends
 
 .subckt zc_comp OSC_IN CLK TRA TRB PD VBP VBN VDD VSS
-* mid-supply from four pfet diodes
+* VM from four pfet diodes; with their bodies in the VDD well it sits well above mid-supply
 XM1 M1 M1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20
 XM2 VM VM M1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20
 XM3 M3 M3 VM VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20
 XM4 VSS VSS M3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20
-* pseudo-resistor from OSC_IN to mid-supply, two pfets back to back
+* Pseudo-resistor from OSC_IN to VM, two pfets back to back. Their common node PRM has no DC
+* path but leakage to the VDD well, so it rises to VDD and leaves the path open.
 XPR1 OSC_IN PRM PRM VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10
 XPR2 VM PRM PRM VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10
 

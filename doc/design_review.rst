@@ -416,6 +416,11 @@ loop timed only from the rising CLK edge.
      - The second loop shares no window: each pulse has its own, and a loop ignores a start
        that comes while its own window is open. The MN1 window must end before the next MP1
        E0, which the dll bench checks at every corner as a pulse of every peak
+   * - 38
+     - Drawn wiring nearly doubled O1's capacitance, so CLK stopped at ss and chattered at tt.
+     - major
+     - O1 clamped about a replica of stage 2's trip; the clamp current boosts O2.
+     - ``make clk-edges``; ``tests/test_edges.py`` at ss_85
 
 Findings 10, 16 and 17 and the comparator's share of finding 1 are held by the chain bench
 ``benches/chain.sp`` on ``zc_comp``, by ``benches/lp_peak.sp`` on ``zc_lp`` and by their

@@ -1,11 +1,13 @@
 # hosprim chain: summary of the chain bench's Monte Carlo runs
 
+import os
 import sys
 from pathlib import Path
 
 import click
 
 from .centre import PEAK_AFTER, centre_errors, read_wave, worst
+from .edges import check_runs, edge_figures, wave_periods
 from .chain import BENCHES, CORNERS, check_nominal, summarise_corner, summary_table
 from .spice import SpiceError
 from .units import ValueSyntaxError, parse_value
@@ -92,6 +94,25 @@ def check(folder, bench, corners):
     click.echo("PASS reference at every corner")
 
 
+def write_table(table, out):
+    if out:
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(table + "\n")
+
+
+def check_exit(what, misses, unread, passed):
+    """Name the misses, then exit 2 for runs that were never judged, 1 for a miss, or say passed."""
+    if misses:
+        click.echo(f"MISS {what} at {', '.join(misses)}")
+
+    # an unread run outranks a miss, because it was never judged
+    if unread:
+        fail(f"no figures from {', '.join(unread)}; the table says why")
+    if misses:
+        sys.exit(1)
+    click.echo(passed)
+
+
 def option_value(text, option):
     try:
         return parse_value(text)
@@ -155,3 +176,52 @@ def centre(wave, period, mid, half, top, bot, osc, start):
     click.echo(f"bot_mean_pct = {mean_of['bot']:.4f}")
     click.echo(f"skew_pct = {mean_of['top'] - mean_of['bot']:.4f}")
     click.echo(f"centre_err_pct = {abs(worst(worst_of.values())):.4f}")
+
+
+@chain_group.command("edges")
+@click.argument("wave", required=False, type=click.Path(path_type=Path))
+def edges(wave):
+    """CLK rises and falls in every period of the input, from the clk_edges bench's wave.txt.
+
+    WAVE defaults to wave.txt in $SIGNOFF_DIR, where signoff runs the bench's post script. A
+    period runs from one rising input crossing to the next; its rises are counted there, and
+    its falls from the falling crossing inside it to the next one. The first two periods, in
+    which the cell leaves its operating point, are left out. Prints each period and the
+    figures, with periods_bad the periods that are not one rise and one fall with the fall
+    before the next period's rise. Exits 2 on a missing or garbled file or a record without a
+    whole period.
+    """
+    if wave is None:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            fail("no WAVE given and SIGNOFF_DIR is not set")
+        wave = Path(folder) / "wave.txt"
+    try:
+        periods = wave_periods(wave)
+    except SpiceError as error:
+        fail(str(error))
+    for number, period in enumerate(periods, start=1):
+        mark = "" if period.good else "  <- not one rise and one fall in order"
+        click.echo(f"period {number} from {1e6 * period.start:.2f} us: rises "
+                   f"{' '.join(f'{1e6 * t:.2f}' for t in period.rises) or '-'}, falls "
+                   f"{' '.join(f'{1e6 * t:.2f}' for t in period.falls) or '-'}{mark}")
+    for name, value in edge_figures(periods).items():
+        click.echo(f"{name} = {value:.6g}")
+
+
+@chain_group.command("edges-check")
+@click.argument("folder", type=click.Path(path_type=Path))
+@click.option("-o", "out", type=click.Path(path_type=Path), help="also write the table to this file")
+def edges_check(folder, out):
+    """One CLK rise and one fall in every period, for every run of `signoff sim ... clk_edges --out FOLDER`.
+
+    Exits 1 when a run has a period that is not one rise and one fall with the fall before
+    the next rise, and 2 when a run's post.log is missing or lacks a figure.
+    """
+    try:
+        result = check_runs(folder)
+    except SpiceError as error:
+        fail(str(error))
+    click.echo(result.table)
+    write_table(result.table, out)
+    check_exit("CLK edges", result.misses, result.unread, "PASS CLK edges in every run")

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import click
 
-from .chain_cli import corner_names, fail
+from .chain_cli import check_exit, corner_names, fail, write_table
 from .dll import (COMP_BUDGET_FC, CORNERS, LOOP_BUDGET_FC, NO_LOCK, check_corners, record_cycles, record_figures,
                   seconds_per_period)
 from .dll_slope import FACTOR_MAX, plot, read_sweep, table
@@ -84,24 +84,14 @@ def check(folder, corners, out):
     """
     result = check_corners(folder, corner_names(corners))
     click.echo(result.table)
-    if out:
-        out.parent.mkdir(parents=True, exist_ok=True)
-        out.write_text(result.table + "\n")
+    write_table(result.table, out)
     if result.slowest:
         corner, seconds = result.slowest
         click.echo(f"slowest run: {seconds:.3g} s a simulated period at {corner}")
     if result.over:
         click.echo(f"over budget (loop {LOOP_BUDGET_FC:g} fC, comparator cell {COMP_BUDGET_FC:g} fC) at "
                    f"{', '.join(result.over)}")
-    if result.misses:
-        click.echo(f"MISS pulse centre at {', '.join(result.misses)}")
-
-    # an unread corner outranks a miss, because it was never judged
-    if result.unread:
-        fail(f"no figures from {', '.join(result.unread)}; the table says why")
-    if result.misses:
-        sys.exit(1)
-    click.echo("PASS pulse centre at every corner")
+    check_exit("pulse centre", result.misses, result.unread, "PASS pulse centre at every corner")
 
 
 @dll_group.command("side")

@@ -61,6 +61,8 @@ project today.
 | `hosprim model resonator -o FILE` | writes the resonator test load with its start-state source (`benches/lib/resonator.sp`) |
 | `hosprim chain summary FOLDER` | the reference error's mean, sigma and systematic plus 3 sigma, the time constant and the delays over the Monte Carlo runs of the chain bench, against 2 mV and 0.77 to 2 ms; exits 1 on a miss (a sample without a steady value or without figures counts as one) and 2 when a run or its log is missing |
 | `hosprim chain centre WAVE --period T --mid V --half V` | the error of each switch pulse's centre from a quarter period after the OSC_IN crossing before it (falling for `top`, rising for `bot`) in percent of the period, read from a `wrdata` file written with `wr_singlescale` and `wr_vecnames`. It prints each output's worst and mean error, their skew and `centre_err_pct`, and exits 2 on a bad file or an output without pulses |
+| `hosprim chain edges [WAVE]` | the clk_edges bench's post script: the CLK rises and falls in every period of the input after the first two (the cell's start from its operating point), each period from one rising input crossing to the next (its falls from the falling crossing inside it to the next), printing each period, the least and most rises and falls, `periods_bad` (the periods that are not one rise and one fall with the fall before the next rise) and the delays; WAVE defaults to `wave.txt` in `$SIGNOFF_DIR`, and a missing or garbled file exits 2 |
+| `hosprim chain edges-check FOLDER` | every run of `signoff sim ... clk_edges --out FOLDER` as a table; exits 1 when a run has a period that is not one rise and one fall in order, and 2 when a run's post.log is missing or lacks a figure |
 | `hosprim dll post [WAVE]` | the pulse timing bench's post script: each pulse centre of the 40-cycle record against its OSC_DRV peak (the midpoint of the two mean-level crossings around it), printing `centre_err_pct`, `skew_pct`, each output's worst and mean error, the peaks without a pulse, the extra pulses, `ref_err_mv`, each control's mean and step per period, `lock_cycles`, `clk_unfallen` (the periods in which CLK did not fall) and `sec_per_period` (from the run's log, or `--log`); WAVE defaults to `wave.txt` in `$SIGNOFF_DIR`, and a missing or garbled file or log exits 2 |
 | `hosprim dll check FOLDER` | each corner's dll run from `signoff sim ... dll --out FOLDER` against 3% of T and the CLK check, with `lock_cycles`, the seconds per period and the charges per cycle against 243 fC for the loop and 167 fC for the comparator cell; exits 1 when a corner misses, and 2 when a corner's run cannot be read |
 | `hosprim dll side WAVE` | the side-check bench's record: the cycle from which both pulses hold their own peaks, each pulse's mean error over the last 10 cycles, whether a pulse rests at the wrong extreme, the cycles in which a loop walked and the final controls; exits 1 on a miss and 2 on a missing or garbled file |
@@ -252,14 +254,26 @@ recorded in `doc/dll_attempts.rst`.
 The design benches have no row of the specification, so `signoff run` lists them without
 running them. `signoff sim signoff/pulsedrv.toml BENCH --schematic` runs one
 at the six corners and prints what it measures; `tests/test_chain.py` runs `chain`,
-`core_step`, `core_delay`, `lp_peak` and `lp_caps` at tt_27, and `make lp-check` runs
-`lp_peak` at all six:
+`core_step`, `core_delay`, `lp_peak` and `lp_caps` at tt_27, `tests/test_edges.py` runs
+`clk_edges` at ss_85, and `make lp-check` runs `lp_peak` at all six.
+
+While `zc_core` has no layout, signoff simulates it and `zc_comp` from their schematics,
+with the schematic pair and load inside. `make drawn-netlist` therefore writes
+`build/drawn/zc_comp_drawn.spice`: signoff's extraction of `zc_pair` and `zc_load` (R and C)
+under the names `zc_pair_drawn` and `zc_load_drawn`, and the schematics of `zc_core` and
+`zc_comp` renamed `zc_core_drawn` and `zc_comp_drawn` around them. `chain`, `core_delay`,
+`core_step` and `clk_edges` include that file and simulate the drawn pair and load, so run
+`make drawn-netlist` before them. `make clk-edges` runs `clk_edges` at the six corners at
+0.786 and 0.4 V peak-to-peak and tabulates it with `hosprim chain edges-check`:
 
 | bench | cell | prints |
 |---|---|---|
-| `benches/core_delay.sp` | `zc_core` | delay from each crossing of the sine to CLK, core current |
-| `benches/core_step.sp` | `zc_core` | tail current, O1's levels and slope on an input step, for the hand check of the delay |
-| `benches/chain.sp` | `zc_comp` | the delay from each crossing to CLK, CLK's edges, the reference error `ref_err_mv` and time constant `tau_ms` from shooting, with ideal TRA and TRB at the peaks, and the charge per cycle of the comparator, its output stages and the reference |
+| `benches/core_delay.sp` | `zc_core_drawn` | delay from each crossing of the sine to CLK, core current |
+| `benches/core_step.sp` | `zc_core_drawn` | tail current, O1's levels and slope on an input step, for the hand check of the delay |
+| `benches/chain.sp` | `zc_comp_drawn` | the delay from each crossing to CLK, CLK's edges, the reference error `ref_err_mv` and time constant `tau_ms` from shooting, with ideal TRA and TRB at the peaks, and the charge per cycle of the comparator, its output stages and the reference |
+| `benches/clk_edges.sp` | `zc_comp_drawn` | 20 periods of the sine at `amp` (0.393 V peak by default) with ideal TRA and TRB, its CLK and the core's O1, DB, O2, NR and Y in `wave.txt`, and the comparator cell's charge per cycle; `hosprim chain edges` counts the edges of every period |
+| `benches/osc_bias.sp` | `zc_comp` | operating points at gmin 1e-15 S with PD, TRA and TRB low: VM, PRM, OSC_IN's resting level with nothing on it, and the conductance into OSC_IN at rest, from 0.6 to 0.7 V and from 1.2 to 1.3 V |
+| `benches/osc_float.sp` | `zc_comp` | the resonator without drive and with OSC_IN floating, ideal TRA and TRB, 300 periods (`periods`): the drift of OSC_IN's mean in V/s and its levels at the start and end |
 | `benches/lp_peak.sp` | `zc_lp` | reference error and time constant with the samples placed from the peaks by ideal phases |
 | `benches/dll_open.sp` | `dll` | both loops opened, their controls held at `vc`, on an ideal CLK: each controlled delay, both delays d, T_ON, each pulse centre from its OSC_IN extreme, each decision variable and decision, and the loops' charge per cycle |
 | `benches/dll_side.sp` | `dll` | both loops free on an ideal CLK a set delay `tcomp` after each rising crossing, from set control starts, for the side check; `hosprim dll side` reads its record |
