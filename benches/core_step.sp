@@ -1,8 +1,8 @@
 comparator core on an input step, for the hand check of its delay
 * INP steps from 200 mV below INN to 200 mV above at 40 us and back at 100 us, each in
 * 1 us, so the pair is fully steered and O1 slews at the tail current. The bench prints the
-* tail current (the sum of the five tail devices' drain currents, so it needs --schematic), the rest
-* levels of O1, the level of O1 when O2 crosses mid-supply (the stage-2 trip), the slope of
+* tail current (the sum of the five tail devices' drain currents, so it needs --schematic),
+* the rest levels of O1, the level of O1 when O2 crosses mid-supply (the stage-2 trip), the slope of
 * O1 between 30% and 70% of its way to the trip (after the input has settled), and the delay
 * from that trip to CLK's half swing on each edge.
 * the comparator on the drawn zc_pair and zc_load (make drawn-netlist)

@@ -1,5 +1,6 @@
 # CLK edges in every period of the comparator's input
 
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -23,10 +24,11 @@ class Period:
 
     @property
     def good(self):
-        """One rise and one fall, in that order, and the fall before the next period's rise."""
+        """One rise and one fall, in that order, and the fall before the next period's rise,
+        which must come; a CLK still high at the next period's rise leaves none there."""
         if len(self.rises) != 1 or len(self.falls) != 1:
             return False
-        return self.rises[0] < self.falls[0] < self.next_rise
+        return self.rises[0] < self.falls[0] < self.next_rise < math.inf
 
 
 def input_periods(time, osc, clk, level=CLK_LEVEL, skip=2):

@@ -70,20 +70,23 @@ def test_a_period_without_a_rise(tmp_path):
     assert figures["periods_bad"] == 2
 
 
-def test_a_fall_after_the_next_rise_leaves_that_period_without_a_rise(tmp_path):
-    # CLK is still high at the next period's rise, so that period has no rising edge
+def test_a_fall_after_the_next_rise_fails_both_periods(tmp_path):
+    # CLK is still high at the next period's rise, so that period has no rising edge, and the
+    # period of the late fall has no next rise to fall before
     rises, falls = regular(down=13e-6)
     falls[3] = 3 * PERIOD + PERIOD / 2 + 26e-6
     periods = wave_periods(record(tmp_path / "wave.txt", rises, falls))
-    assert [p.good for p in periods] == [True, True, False, True]
+    assert [p.good for p in periods] == [True, False, False, True]
     assert [len(p.rises) for p in periods] == [1, 1, 0, 1]
 
 
-def test_a_fall_just_before_the_next_rise_is_in_order(tmp_path):
-    rises, falls = regular(up=9e-6, down=13e-6)
-    falls[3] = 4 * PERIOD + 9e-6 - 0.1e-6
-    figures = figures_of(tmp_path, rises, falls)
-    assert figures["periods_bad"] == 0
+def test_clk_stopped_after_the_last_judged_period_fails_it(tmp_path):
+    # the last judged period rises and falls, and then CLK stays low, so no next rise comes
+    rises, falls = regular()
+    periods = wave_periods(record(tmp_path / "wave.txt", rises[:6], falls[:6]))
+    assert [len(p.rises) for p in periods] == [1, 1, 1, 1]
+    assert [len(p.falls) for p in periods] == [1, 1, 1, 1]
+    assert [p.good for p in periods] == [True, True, True, False]
 
 
 @pytest.mark.parametrize("order", [(7e-6, 11e-6), (11e-6, 7e-6)])

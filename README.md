@@ -61,7 +61,7 @@ project today.
 | `hosprim model resonator -o FILE` | writes the resonator test load with its start-state source (`benches/lib/resonator.sp`) |
 | `hosprim chain summary FOLDER` | the reference error's mean, sigma and systematic plus 3 sigma, the time constant and the delays over the Monte Carlo runs of the chain bench, against 2 mV and 0.77 to 2 ms; exits 1 on a miss (a sample without a steady value or without figures counts as one) and 2 when a run or its log is missing |
 | `hosprim chain centre WAVE --period T --mid V --half V` | the error of each switch pulse's centre from a quarter period after the OSC_IN crossing before it (falling for `top`, rising for `bot`) in percent of the period, read from a `wrdata` file written with `wr_singlescale` and `wr_vecnames`. It prints each output's worst and mean error, their skew and `centre_err_pct`, and exits 2 on a bad file or an output without pulses |
-| `hosprim chain edges [WAVE]` | the clk_edges bench's post script: the CLK rises and falls in every period of the input after the first two (the cell's start from its operating point), each period from one rising input crossing to the next (its falls from the falling crossing inside it to the next), printing each period, the least and most rises and falls, `periods_bad` (the periods that are not one rise and one fall with the fall before the next rise) and the delays; WAVE defaults to `wave.txt` in `$SIGNOFF_DIR`, and a missing or garbled file exits 2 |
+| `hosprim chain edges [WAVE]` | the clk_edges bench's post script: the CLK rises and falls in every period of the input after the first two (the cell's start from its operating point), each period from one rising input crossing to the next (its falls from the falling crossing inside it to the next), printing each period, the least and most rises and falls, `periods_bad` (the periods that are not one rise and one fall with the fall before the next period's rise, which must come) and the delays; WAVE defaults to `wave.txt` in `$SIGNOFF_DIR`, and a missing or garbled file exits 2 |
 | `hosprim chain edges-check FOLDER` | every run of `signoff sim ... clk_edges --out FOLDER` as a table; exits 1 when a run has a period that is not one rise and one fall in order, and 2 when a run's post.log is missing or lacks a figure |
 | `hosprim dll post [WAVE]` | the pulse timing bench's post script: each pulse centre of the 40-cycle record against its OSC_DRV peak (the midpoint of the two mean-level crossings around it), printing `centre_err_pct`, `skew_pct`, each output's worst and mean error, the peaks without a pulse, the extra pulses, `ref_err_mv`, each control's mean and step per period, `lock_cycles`, `clk_unfallen` (the periods in which CLK did not fall) and `sec_per_period` (from the run's log, or `--log`); WAVE defaults to `wave.txt` in `$SIGNOFF_DIR`, and a missing or garbled file or log exits 2 |
 | `hosprim dll check FOLDER` | each corner's dll run from `signoff sim ... dll --out FOLDER` against 3% of T and the CLK check, with `lock_cycles`, the seconds per period and the charges per cycle against 243 fC for the loop and 167 fC for the comparator cell; exits 1 when a corner misses, and 2 when a corner's run cannot be read |
