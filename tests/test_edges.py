@@ -89,6 +89,13 @@ def test_clk_stopped_after_the_last_judged_period_fails_it(tmp_path):
     assert [p.good for p in periods] == [True, True, True, False]
 
 
+def test_a_fall_just_before_the_next_rise_is_in_order(tmp_path):
+    rises, falls = regular(up=9e-6, down=13e-6)
+    falls[3] = 4 * PERIOD + 9e-6 - 0.1e-6
+    figures = figures_of(tmp_path, rises, falls)
+    assert figures["periods_bad"] == 0
+
+
 @pytest.mark.parametrize("order", [(7e-6, 11e-6), (11e-6, 7e-6)])
 def test_least_and_greatest_delay_in_either_order(tmp_path, order):
     rises, falls = regular()
