@@ -1,7 +1,10 @@
 DC bias of OSC_IN by zc_comp, operating points at gmin 1e-15 S
 * A chip has no gmin across its junctions, so the default of 1e-12 S would hold OSC_IN by
 * itself. abstol is lowered with it, because the currents into OSC_IN are femtoamperes.
-.option gmin=1e-15 abstol=1e-18
+* rshunt puts the same 1e-15 S from every node to ground: without it the operating point did
+* not converge at some corners, and ngspice's fallback, a transient operating point, left VM
+* between 0.67 and 0.85 V at tt_27 depending on the tolerances.
+.option gmin=1e-15 abstol=1e-18 rshunt=1e15
 Vdd vdd 0 {vdd}
 Vpd pd 0 0
 Vtra tra 0 0

@@ -3,14 +3,17 @@ zc_comp on the resonator with OSC_IN floating, the drift of OSC_IN's mean
 * runs without drive. TRA and TRB are timed from the nominal period as in benches/chain.sp:
 * TRA falls at each OSC_IN bottom and rises 3.2 us after the top, and TRB does the same half a
 * period later. Only zc_comp and its bias hold OSC_IN's DC level, so the drift of its mean
-* is the net charge that the cell puts on it. The swing starts centred about 25 mV below
-* mid-supply and settles in some 60 to 100 periods, so the drift is fitted over the last 200
-* periods of 300 only.
-* A chip has no gmin across its junctions, and the default of 1e-12 S would hold OSC_IN.
-.option gmin=1e-15 abstol=1e-15
+* is the net charge that the cell puts on it. OSC_IN's mean and LP start shift above
+* mid-supply (0 unless set). The swing starts centred some 25 mV below that and settles in 60
+* to 100 periods, so the drift is fitted over the last fit periods only.
+* A chip has no gmin across its junctions, and the default of 1e-12 S would hold OSC_IN. The
+* drift is picoamperes against currents of tens of nanoamperes, so the charge tolerance is
+* 1e-18 C. reltol stays at its default: at 1e-4 or 1e-5 the start (Vstart's 10 ps step)
+* stopped on a time step too small.
+.option gmin=1e-15 abstol=1e-15 chgtol=1e-18
 .include benches/lib/resonator.sp
 .param vmid={vdd/2}
-.param window=3.2u periods=300
+.param window=3.2u periods=300 fit=200 shift=0
 Vbias vdd_bias 0 {vdd}
 Vcomp vdd_comp 0 {vdd}
 Vpd pd 0 0
@@ -20,10 +23,12 @@ Cclk clk 0 10f
 Xres osc_in osc_drv resonator vpp={res_vstart}
 Vtra tra 0 pulse(0 {vdd} {res_tper/2+window} 1n 1n {res_tper/2-window} {res_tper})
 Vtrb trb 0 pulse({vdd} 0 {res_tper/2} 1n 1n {res_tper/2+window} {res_tper})
-.ic v(osc_drv)={vmid+res_vstart/2} v(osc_in)={vmid-res_in_gain*res_vstart/2} v(xcomp.lp)={vmid}
+.ic v(osc_drv)={vmid+res_vstart/2} v(osc_in)={vmid+shift-res_in_gain*res_vstart/2}
++ v(xcomp.lp)={vmid+shift}
 .csparam per={res_tper}
 .csparam half={vdd/2}
 .csparam periods={periods}
+.csparam fit={fit}
 .csparam t_stop={periods*res_tper}
 
 .control
@@ -39,7 +44,6 @@ while k < periods
   let means[k] = mean_k
   let k = k + 1
 end
-let fit = 200
 let index = vector(fit)
 let tail = vector(fit)
 let j = 0

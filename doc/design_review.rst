@@ -421,6 +421,11 @@ loop timed only from the rising CLK edge.
      - major
      - O1 clamped about a replica of stage 2's trip; the clamp current boosts O2.
      - ``make clk-edges``; ``tests/test_edges.py`` at ss_85
+   * - 39
+     - The OSC_IN bias held no level: PRM rose to VDD and VM sat 0.18 to 0.33 V high.
+     - major
+     - VM from diodes in own wells; bounded pseudo-resistors from OSC_IN and LP to VM.
+     - the osc_bias, osc_hold and osc_float benches
 
 Findings 10, 16 and 17 and the comparator's share of finding 1 are held by the chain bench
 ``benches/chain.sp`` on ``zc_comp``, by ``benches/lp_peak.sp`` on ``zc_lp`` and by their

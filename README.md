@@ -252,7 +252,10 @@ described in `doc/dll.rst`. It is a schematic, and its attempts on the resonator
 recorded in `doc/dll_attempts.rst`.
 
 The design benches have no row of the specification, so `signoff run` lists them without
-running them. `signoff sim signoff/pulsedrv.toml BENCH --schematic` runs one
+running them. `osc_bias` and `osc_hold` are the exception: they carry the project's own rows
+for OSC_IN's bias (`osc_in_rest`, `osc_in_pull_up`, `osc_in_pull_down`, `osc_in_hold_low` and
+`osc_in_hold_high` in `signoff/pulsedrv.toml`), which `signoff run` simulates on the
+schematic of `zc_comp` at the six corners. `signoff sim signoff/pulsedrv.toml BENCH --schematic` runs one
 at the six corners and prints what it measures; `tests/test_chain.py` runs `chain`,
 `core_step`, `core_delay`, `lp_peak` and `lp_caps` at tt_27, `tests/test_edges.py` runs
 `clk_edges` at ss_85, and `make lp-check` runs `lp_peak` at all six.
@@ -271,9 +274,10 @@ under the names `zc_pair_drawn` and `zc_load_drawn`, and the schematics of `zc_c
 | `benches/core_delay.sp` | `zc_core_drawn` | delay from each crossing of the sine to CLK, core current |
 | `benches/core_step.sp` | `zc_core_drawn` | tail current, O1's levels and slope on an input step, for the hand check of the delay |
 | `benches/chain.sp` | `zc_comp_drawn` | the delay from each crossing to CLK, CLK's edges, the reference error `ref_err_mv` and time constant `tau_ms` from shooting, with ideal TRA and TRB at the peaks, and the charge per cycle of the comparator, its output stages and the reference |
-| `benches/clk_edges.sp` | `zc_comp_drawn` | 20 periods of the sine at `amp` (0.393 V peak by default) with ideal TRA and TRB, its CLK and the core's O1, DB, O2, NR and Y in `wave.txt`, and the comparator cell's charge per cycle; `hosprim chain edges` counts the edges of every period |
-| `benches/osc_bias.sp` | `zc_comp` | operating points at gmin 1e-15 S with PD, TRA and TRB low: VM, PRM, OSC_IN's resting level with nothing on it, and the conductance into OSC_IN at rest, from 0.6 to 0.7 V and from 1.2 to 1.3 V |
-| `benches/osc_float.sp` | `zc_comp` | the resonator without drive and with OSC_IN floating, ideal TRA and TRB, 300 periods (`periods`): the drift of OSC_IN's mean in V/s and its levels at the start and end |
+| `benches/clk_edges.sp` | `zc_comp_drawn` | 20 periods of the sine at `amp` (0.393 V peak by default) about `vmean` (mid-supply by default) with ideal TRA and TRB, its CLK and the core's O1, DB, O2, NR and Y in `wave.txt`, and the comparator cell's charge per cycle; `hosprim chain edges` counts the edges of every period |
+| `benches/osc_bias.sp` | `zc_comp` | operating points at gmin 1e-15 S (and 1e-15 S from every node to ground) with PD, TRA and TRB low: VM, PRM, OSC_IN's resting level with nothing on it, and the conductance into OSC_IN at rest, from 0.6 to 0.7 V and from 1.2 to 1.3 V |
+| `benches/osc_hold.sp` | `zc_comp` | OSC_IN held at `vmean` (mid-supply by default) plus the sine of `amp`, ideal TRA and TRB: the mean current that the cell puts into OSC_IN over periods 3 to 10, and the part of it that came out of C_LP |
+| `benches/osc_float.sp` | `zc_comp` | the resonator without drive and with OSC_IN floating, ideal TRA and TRB, 300 periods (`periods`), OSC_IN's mean and LP started `shift` above mid-supply: the drift of OSC_IN's mean in V/s over the last `fit` periods (200) and its levels at the start and end |
 | `benches/lp_peak.sp` | `zc_lp` | reference error and time constant with the samples placed from the peaks by ideal phases |
 | `benches/dll_open.sp` | `dll` | both loops opened, their controls held at `vc`, on an ideal CLK: each controlled delay, both delays d, T_ON, each pulse centre from its OSC_IN extreme, each decision variable and decision, and the loops' charge per cycle |
 | `benches/dll_side.sp` | `dll` | both loops free on an ideal CLK a set delay `tcomp` after each rising crossing, from set control starts, for the side check; `hosprim dll side` reads its record |
@@ -309,6 +313,7 @@ layout or by hosprim, so LVS compares two independent descriptions.
 | `model_parallel` | Co1 and Co2 in parallel in the model's C_L | `make model-check` |
 | `pair_shrink_offset` | device A of `zc_pair` 30% narrower in the schematic | the offset_bound row |
 | `lp_phase_swap` | CSA of `zc_lp` shares with LP in the phase in which it tracks OSC_IN | `make lp-check` |
+| `osc_bias_vdd_well` | VM's diodes and the pseudo-resistor from OSC_IN to VM with their bodies at VDD | the osc_in_rest row |
 | `loop_sense_swap` | the MP1 loop's decision latch with its outputs exchanged | `make dll-check DLL_CORNERS=tt_27`, at a release only; not judged yet, because the clean loop misses too |
 
 The symmetry figure was compared once with a hand calculation. Under `routing_asym`,
