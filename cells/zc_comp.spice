@@ -38,6 +38,18 @@ X7 M7 G M6 S sky130_fd_pr__nfet_01v8 w=1 l=4
 X8 D G M7 S sky130_fd_pr__nfet_01v8 w=1 l=4
 .ends
 
+* D, a copy of node N, which carries no current: an nfet follower and a matched nfet diode on
+* one source B. B sinks two eighths of a unit and D is fed two; with the eighth that a gate
+* line draws from D, follower and diode carry about an eighth each.
+.subckt zc_comp_copy N D VBP VBN VDD VSS
+XF VDD N B VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+XD D D B VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+XSB0 B VBN VSS zc_comp_ne
+XSB1 B VBN VSS zc_comp_ne
+XSD0 D VBP VDD zc_comp_pe
+XSD1 D VBP VDD zc_comp_pe
+.ends
+
 .subckt zc_comp_nor3 A B C Y VDD VSS
 XPA M1 A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
 XPB M2 B M1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
@@ -57,9 +69,9 @@ XM3 M3 M3 VM VM sky130_fd_pr__pfet_01v8 w=0.42 l=1
 XM4 VSS VSS M3 M3 sky130_fd_pr__pfet_01v8 w=0.42 l=1
 
 * Each pseudo-resistor is two pfets in one well at their common node, with their gates a
-* fixed step below that node: a follower copies the node to D (an nfet follower and a
-* matched nfet diode on one source), and diodes in a well at D on an eighth of a unit make the
-* gate line. The pfet whose source is the common node passes a bounded current either way.
+* fixed step below that node: zc_comp_copy copies the node to D, and diodes in a well at D on
+* an eighth of a unit make the gate line. The pfet whose source is the common node passes a
+* bounded current either way.
 
 * Pseudo-resistor from OSC_IN to VM, common node PRM. Its pfets are long and narrow against
 * their three short diodes, so it passes at most about 1 pA. It holds OSC_IN where no samples
@@ -67,12 +79,7 @@ XM4 VSS VSS M3 M3 sky130_fd_pr__pfet_01v8 w=0.42 l=1
 * up to that bound, which the low-pass's pseudo-resistor outweighs.
 XPR1 OSC_IN VGM PRM PRM sky130_fd_pr__pfet_01v8 w=0.42 l=20
 XPR2 VM VGM PRM PRM sky130_fd_pr__pfet_01v8 w=0.42 l=20
-XFM VDD PRM BM VSS sky130_fd_pr__nfet_01v8 w=1 l=4
-XDM DM DM BM VSS sky130_fd_pr__nfet_01v8 w=1 l=4
-XSBM0 BM VBN VSS zc_comp_ne
-XSBM1 BM VBN VSS zc_comp_ne
-XSDM0 DM VBP VDD zc_comp_pe
-XSDM1 DM VBP VDD zc_comp_pe
+XCM PRM DM VBP VBN VDD VSS zc_comp_copy
 XGM0 VGM VGM DM DM sky130_fd_pr__pfet_01v8 w=1 l=1
 XGM1 VGM VGM DM DM sky130_fd_pr__pfet_01v8 w=1 l=1
 XGM2 VGM VGM DM DM sky130_fd_pr__pfet_01v8 w=1 l=1
@@ -80,18 +87,13 @@ XSGM VGM VBN VSS zc_comp_ne
 
 * Pseudo-resistor from LP to VM, common node PRL. LP is OSC_IN's mean without the swing, and
 * the samples join it to OSC_IN, so this one holds OSC_IN's mean while the comparator runs,
-* at some 5 to 20 pA. Its gates sit three copies of its pfets below PRL.
+* at some 5 to 21 pA. Its gates sit three copies of its pfets below PRL.
 XPL1 LP VG PRL PRL sky130_fd_pr__pfet_01v8 w=1 l=4
 XPL2 VM VG PRL PRL sky130_fd_pr__pfet_01v8 w=1 l=4
-XF VDD PRL B VSS sky130_fd_pr__nfet_01v8 w=1 l=4
-XD1 D1 D1 B VSS sky130_fd_pr__nfet_01v8 w=1 l=4
-XSB0 B VBN VSS zc_comp_ne
-XSB1 B VBN VSS zc_comp_ne
-XSD0 D1 VBP VDD zc_comp_pe
-XSD1 D1 VBP VDD zc_comp_pe
-XG0 VG VG D1 D1 sky130_fd_pr__pfet_01v8 w=1 l=4
-XG1 VG VG D1 D1 sky130_fd_pr__pfet_01v8 w=1 l=4
-XG2 VG VG D1 D1 sky130_fd_pr__pfet_01v8 w=1 l=4
+XCL PRL DL VBP VBN VDD VSS zc_comp_copy
+XG0 VG VG DL DL sky130_fd_pr__pfet_01v8 w=1 l=4
+XG1 VG VG DL DL sky130_fd_pr__pfet_01v8 w=1 l=4
+XG2 VG VG DL DL sky130_fd_pr__pfet_01v8 w=1 l=4
 XSG VG VBN VSS zc_comp_ne
 
 * comparator against the low-pass node LP, and the low-pass
